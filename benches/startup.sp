@@ -1,0 +1,53 @@
+* startup.sp    bias start-up from a slow supply ramp, clock stopped
+* ----------------------------------------------------------------------------
+* startup.sp    bias start-up current and settling time
+* ----------------------------------------------------------------------------
+
+.include ../circuits/seam.spice
+
+* on_state = 0 ramps VDD from 0 V over 10 us, on_state = 1 starts from the
+* operating point at full supply
+.param on_state = 0
+.param ramp     = 10u
+
+vdd     vdd   0     pwl(0 {on_state*vdd} {ramp} {vdd})
+vrefp   refp0 0     0.9
+rrefp   refp0 vrefp 100
+vrefn   refn0 0     0.1
+rrefn   refn0 vrefn 100
+rinp    inp   0     1meg
+cinp    inp   0     2p
+rinn    inn   0     1meg
+cinn    inn   0     2p
+
+* clock stopped low, reset released with the supply
+xclk    clk   0     vdd 0 sg13g2_buf_4
+xrst    rst_n vdd   vdd 0 sg13g2_buf_1
+
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
+xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
+
+.control
+save @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids] v(vdd)
+tran 20n 30u
+let source = @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+meas tran ramped avg source from=28u to=30u
+let error = abs(source / ramped - 1)
+meas tran last_out when error=0.05 cross=last
+
+alterparam on_state = 1
+reset
+save @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+tran 20n 30u
+let source = @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+meas tran on avg source from=28u to=30u
+
+let bias_ratio = tran1.ramped / on
+let settle_us = (tran1.last_out - 10e-6) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+let source_ua = on * 1e6
+print bias_ratio settle_us source_ua
+.endc
+.end

@@ -1,0 +1,18 @@
+* supplies.spice
+* ----------------------------------------------------------------------------
+* supplies.spice    testbench supply, references and input source
+* ----------------------------------------------------------------------------
+
+.param period = 31.25n
+
+vdd     vdd   0     {vdd}
+vrefp   refp0 0     0.9
+rrefp   refp0 vrefp 100
+vrefn   refn0 0     0.1
+rrefn   refn0 vrefn 100
+
+* transducer model, 1 Mohm and 2 pF a leg
+rinp    inp   0     1meg
+cinp    inp   0     2p
+rinn    inn   0     1meg
+cinn    inn   0     2p

@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# __init__.py    SEAM measurement package
+# ----------------------------------------------------------------------------
+
+from seam.errors import MeasurementError
+from seam.waveform import read_wrdata, read_bits, sample_bits, window_charge
+from seam.decimate import (ones_density, sinc2_kernel, sinc2_decimate,
+                           dc_decode, largest_error)
+from seam.spectrum import Tone, blackman_harris, power_spectrum, sndr
+
+__all__ = [
+    "MeasurementError",
+    "read_wrdata", "read_bits", "sample_bits", "window_charge",
+    "ones_density", "sinc2_kernel", "sinc2_decimate", "dc_decode",
+    "largest_error",
+    "Tone", "blackman_harris", "power_spectrum", "sndr",
+]

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# errors.py    measurement exception
+# ----------------------------------------------------------------------------
+
+
+class MeasurementError(Exception):
+    """A bench output that cannot be measured."""

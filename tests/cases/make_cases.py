@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_cases.py    generates the measurement test cases
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+PERIOD    = 31.25e-9
+DELAY     = 1.0e-9
+EDGE      = 0.1e-9
+VDD       = 1.2
+LOGIC_U   = 0.3
+LOGIC_N   = 64
+SHORT_N   = 40
+
+
+# ----------------------------------------------------------------------------
+# Bitstreams
+# ----------------------------------------------------------------------------
+
+def first_order_bits(u, count):
+    state, bits = 0.0, []
+    for _ in range(count):
+        bit = 1 if state >= 0 else 0
+        state += u - (2 * bit - 1)
+        bits.append(bit)
+    return bits
+
+
+def write_bitstreams():
+    (HERE / "bits_075.txt").write_text("\n".join("1101" * 4096) + "\n")
+    (HERE / "bits_025.txt").write_text("0010" * 4096 + "\n")
+    (HERE / "bits_bad.txt").write_text("1101\n1021\n")
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+def logic_rows(bits):
+    """Rows of time, v(qp), v(qn), the output changing DELAY after a clock."""
+    level = 0.0
+    rows = [(0.0, level)]
+    for k, bit in enumerate(bits):
+        start = k * PERIOD + DELAY
+        rows.append((start, level))
+        level = VDD * bit
+        rows.append((start + EDGE, level))
+    rows.append((len(bits) * PERIOD, level))
+    return [(time, qp, VDD - qp) for time, qp in rows]
+
+
+def wrdata_line(time, *values):
+    """One row as ngspice wrdata prints it, time repeated before each value."""
+    return "".join(f" {time:.8e}  {value:.8e} " for value in values)
+
+
+def write_wrdata():
+    bits = first_order_bits(LOGIC_U, LOGIC_N)
+    (HERE / "logic_bits.txt").write_text("".join(map(str, bits)) + "\n")
+
+    lines = [wrdata_line(*row) for row in logic_rows(bits)]
+    short = [wrdata_line(*row) for row in logic_rows(bits[:SHORT_N])]
+    middle = len(lines) // 2
+
+    cases = {
+        "wrdata_logic.txt":      lines,
+        "wrdata_short.txt":      short,
+        "wrdata_truncated.txt":  lines[:-1] + [lines[-1][:40]],
+        "wrdata_nonnumeric.txt": edit(lines, middle, 3, "1.2000000O+00"),
+        "wrdata_missing.txt":    edit(lines, middle, 3, ""),
+        "wrdata_nan.txt":        edit(lines, middle, 1, "nan"),
+        "wrdata_disagree.txt":   edit(lines, middle, 2, "1.00000000e-06"),
+        "wrdata_backwards.txt":  swap(lines, middle),
+        "wrdata_empty.txt":      [],
+    }
+    for name, case in cases.items():
+        (HERE / name).write_text("".join(line + "\n" for line in case))
+
+
+def edit(lines, row, column, field):
+    fields = lines[row].split()
+    fields[column] = field
+    return lines[:row] + ["  ".join(fields)] + lines[row + 1:]
+
+
+def swap(lines, row):
+    return lines[:row] + [lines[row + 1], lines[row]] + lines[row + 2:]
+
+
+if __name__ == "__main__":
+    write_bitstreams()
+    write_wrdata()
