@@ -91,7 +91,7 @@ print full_scale_a
 def convert(index, fraction, current):
     periods = RESET + SETTLE + BITS + 1
     vectors = [
-        "v(clk)", "v(dout)", f"v({TOP}.fb1s)", f"v({TOP}.fb1c)",
+        "v(dout)", f"v({TOP}.fb1s)", f"v({TOP}.fb1c)",
         f"v({TOP}.xint1.y1p)", f"v({TOP}.xint1.y1n)",
     ]
     for device in STACK:
@@ -126,33 +126,24 @@ tran 1n {periods * PERIOD:.6e}
 wrdata input{index}.txt {' '.join(vectors)}
 .endc""")
 
-    time, clock, dout, straight, crossed, y1p, y1n, *rest = seam.read_wrdata(folder / f"input{index}.txt", len(vectors))
+    time, dout, straight, crossed, y1p, y1n, *rest = seam.read_wrdata(folder / f"input{index}.txt", len(vectors))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # DOUT of period k is valid at the rising edge that ends it
     first = RESET + SETTLE
-    edges = (np.arange(first, first + BITS) + 1) * PERIOD
-    bits = seam.sample_bits(time, dout, edges, vdd / 2, swing=vdd)
+    bits = seam.output_bits(time, dout, PERIOD, first, BITS, vdd)
     decoded = seam.dc_decode(bits, DECIMATION)
-
-    # DAC1 polarity in the middle of each FB phase
-    middle = (np.arange(first, first + BITS) + 0.75) * PERIOD
-    crossed_bits = seam.sample_bits(time, crossed, middle, vdd / 2, swing=vdd)
-    straight_bits = seam.sample_bits(time, straight, middle, vdd / 2, swing=vdd)
-    polarity_errors = int(np.sum(crossed_bits != bits) + np.sum(straight_bits == crossed_bits))
+    errors = seam.polarity_errors(time, bits, straight, crossed, PERIOD, first, vdd)
 
     settled = time >= first * PERIOD
     swing = float(np.max(np.abs(y1p - y1n)[settled]) / 2)
-    margins = []
-    for number in range(len(STACK)):
-        vds, vdss = rest[2 * number], rest[2 * number + 1]
-        margins.append(float(np.min((np.abs(vds) - np.abs(vdss))[settled])))
+    margin = min(seam.saturation_margin(rest[2 * number][settled], rest[2 * number + 1][settled])
+                 for number in range(len(STACK)))
     cascode_currents = rest[2 * len(STACK):]
     pulse = settled & (np.mod(time, PERIOD) > PERIOD / 2)
     smallest_cascode = float(min(np.min(current[pulse]) for current in cascode_currents))
     return {
-        "decoded": decoded, "density": seam.ones_density(bits), "polarity_errors": polarity_errors,
-        "swing": swing, "margin": min(margins), "cascode": smallest_cascode,
+        "decoded": decoded, "density": seam.ones_density(bits), "polarity_errors": errors,
+        "swing": swing, "margin": margin, "cascode": smallest_cascode,
     }
 
 

@@ -56,14 +56,14 @@ XRZ    CZ   T    VSS  rppd w=0.5u l=19.2u b=0
 XMN0   VBN  VBP  VDD  VDD  sg13_lv_pmos w=8u     l=2u    ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMN1   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u     l=2u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* integrator sink replica, one twelfth of 48u/2u on 1 k
+* integrator sink replica, one twelfth of 96u/2u on 1 k
 XMS0   VSN1 VBP  VDD  VDD  sg13_lv_pmos w=8u     l=2u    ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMS1   VSN1 VSN1 SS1  VSS  sg13_lv_nmos w=4u     l=2u    ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMS1   VSN1 VSN1 SS1  VSS  sg13_lv_nmos w=8u     l=2u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XRS1   SS1  VSS  VSS  rppd w=1u l=46.2u b=0
 
-* integrator load replica, one tenth of 320u/4u on 1 k
+* integrator load replica, one tenth of 480u/4u on 1 k
 XMP0   VPL1 VBN  VSS  VSS  sg13_lv_nmos w=2u     l=2u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP1   VPL1 VPL1 SP1  VDD  sg13_lv_pmos w=32u    l=4u    ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMP1   VPL1 VPL1 SP1  VDD  sg13_lv_pmos w=48u    l=4u    ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 XRP1   VDD  SP1  VSS  rppd w=1u l=38.5u b=0
 
 * load cascode gate, 0.3 V below VDD plus one cascode V_gs

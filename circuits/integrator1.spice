@@ -10,11 +10,11 @@
 * Regulated input cascodes
 * ----------------------------------------------------------------------------
 
-* 5 uA booster, 12 k lifts X to about 0.34 V so the sink stays saturated
+* 5 uA booster, 16 k lifts X to about 0.36 V so the sink stays saturated
 XMBP   GP   X1P  SBP  VSS  sg13_lv_nmos w=8u     l=1u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMBN   GN   X1N  SBN  VSS  sg13_lv_nmos w=8u     l=1u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XRBP   SBP  VSS  VSS  rppd w=0.5u l=23.1u b=0
-XRBN   SBN  VSS  VSS  rppd w=0.5u l=23.1u b=0
+XRBP   SBP  VSS  VSS  rppd w=0.5u l=31.0u b=0
+XRBN   SBN  VSS  VSS  rppd w=0.5u l=31.0u b=0
 XMLBP  GP   VBP  VDD  VDD  sg13_lv_pmos w=4u     l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLBN  GN   VBP  VDD  VDD  sg13_lv_pmos w=4u     l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

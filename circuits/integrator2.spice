@@ -11,14 +11,14 @@
 * ----------------------------------------------------------------------------
 
 * 120 uA sinks, same replica as integrator 1
-XMNP   X2P  VSN1 SNP  VSS  sg13_lv_nmos w=48u    l=2u    ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-XMNN   X2N  VSN1 SNN  VSS  sg13_lv_nmos w=48u    l=2u    ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+XMNP   X2P  VSN1 SNP  VSS  sg13_lv_nmos w=96u    l=2u    ng=48 as=18.84p ad=18.24p ps=118.8u pd=114.2u
+XMNN   X2N  VSN1 SNN  VSS  sg13_lv_nmos w=96u    l=2u    ng=48 as=18.84p ad=18.24p ps=118.8u pd=114.2u
 XRNP   SNP  VSS  VSS  rppd w=4u l=15.2u b=0
 XRNN   SNN  VSS  VSS  rppd w=4u l=15.2u b=0
 
 * 70 uA loads: 120 uA less the 30 uA from integrator 1 and the 20 uA CMFB share
-XMPP   Z2P  VPL1 SPP  VDD  sg13_lv_pmos w=224u   l=4u    ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u
-XMPN   Z2N  VPL1 SPN  VDD  sg13_lv_pmos w=224u   l=4u    ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u
+XMPP   Z2P  VPL1 SPP  VDD  sg13_lv_pmos w=336u   l=4u    ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
+XMPN   Z2N  VPL1 SPN  VDD  sg13_lv_pmos w=336u   l=4u    ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
 XRPP   VDD  SPP  VSS  rppd w=4u l=21.7u b=0
 XRPN   VDD  SPN  VSS  rppd w=4u l=21.7u b=0
 
@@ -28,8 +28,8 @@ XRPN   VDD  SPN  VSS  rppd w=4u l=21.7u b=0
 
 XMBP   GP   X2P  SBP  VSS  sg13_lv_nmos w=8u     l=1u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMBN   GN   X2N  SBN  VSS  sg13_lv_nmos w=8u     l=1u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XRBP   SBP  VSS  VSS  rppd w=0.5u l=23.1u b=0
-XRBN   SBN  VSS  VSS  rppd w=0.5u l=23.1u b=0
+XRBP   SBP  VSS  VSS  rppd w=0.5u l=31.0u b=0
+XRBN   SBN  VSS  VSS  rppd w=0.5u l=31.0u b=0
 XMLBP  GP   VBP  VDD  VDD  sg13_lv_pmos w=4u     l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLBN  GN   VBP  VDD  VDD  sg13_lv_pmos w=4u     l=2u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

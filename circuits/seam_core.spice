@@ -50,15 +50,15 @@ XMS2BP BR2  FB2C X2P VSS  sg13_lv_nmos w=4u     l=0.13u ng=2  as=1.36p ad=0.76p 
 * Integrator 1 sources, 0.1 V to 0.12 V on each rppd
 * ----------------------------------------------------------------------------
 
-* sinks, 12 times the bias replica (4u/2u on 12 k)
-XMN1P  X1P  VSN1 SN1P VSS   sg13_lv_nmos w=48u    l=2u    ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-XMN1N  X1N  VSN1 SN1N VSS   sg13_lv_nmos w=48u    l=2u    ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+* sinks, 12 times the bias replica (8u/2u on 12 k)
+XMN1P  X1P  VSN1 SN1P VSS   sg13_lv_nmos w=96u    l=2u    ng=48 as=18.84p ad=18.24p ps=118.8u pd=114.2u
+XMN1N  X1N  VSN1 SN1N VSS   sg13_lv_nmos w=96u    l=2u    ng=48 as=18.84p ad=18.24p ps=118.8u pd=114.2u
 XRN1P  SN1P VSS  VSS    rppd w=4u l=15.2u b=0
 XRN1N  SN1N VSS  VSS    rppd w=4u l=15.2u b=0
 
-* fixed loads, 100 uA, ten times the bias replica (32u/4u on 10 k)
-XMP1P  Z1P  VPL1 SP1P VDD   sg13_lv_pmos w=320u   l=4u    ng=80 as=62p ad=60.8p ps=359u pd=350.4u
-XMP1N  Z1N  VPL1 SP1N VDD   sg13_lv_pmos w=320u   l=4u    ng=80 as=62p ad=60.8p ps=359u pd=350.4u
+* fixed loads, 100 uA, ten times the bias replica (48u/4u on 10 k)
+XMP1P  Z1P  VPL1 SP1P VDD   sg13_lv_pmos w=480u   l=4u    ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u
+XMP1N  Z1N  VPL1 SP1N VDD   sg13_lv_pmos w=480u   l=4u    ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u
 XRP1P  VDD  SP1P VSS    rppd w=4u l=15.2u b=0
 XRP1N  VDD  SP1N VSS    rppd w=4u l=15.2u b=0
 

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# bitstream.py    modulator output bits, DAC polarity and stack margin
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from seam.errors import MeasurementError
+from seam.waveform import sample_bits
+
+
+def output_bits(time, dout, period, first, count, vdd):
+    """DOUT of periods first .. first + count - 1.
+
+    The bit of period k is captured on the falling edge inside it and is
+    valid at the rising edge that ends it, (k + 1) T.
+    """
+    edges = (np.arange(first, first + count) + 1) * period
+    return sample_bits(time, dout, edges, vdd / 2, swing=vdd)
+
+
+def polarity_errors(time, bits, straight, crossed, period, first, vdd):
+    """Periods whose DAC1 phase disagrees with the bit of the same period.
+
+    A bit of 1 must run the crossed phase alone and a bit of 0 the straight
+    phase alone, sampled in the middle of the FB half period.
+    """
+    bits = np.asarray(bits)
+    middle = (np.arange(first, first + bits.size) + 0.75) * period
+    crossed_on = sample_bits(time, crossed, middle, vdd / 2, swing=vdd)
+    straight_on = sample_bits(time, straight, middle, vdd / 2, swing=vdd)
+    wrong_phase = crossed_on != bits
+    both_or_none = straight_on == crossed_on
+    return int(np.sum(wrong_phase | both_or_none))
+
+
+def saturation_margin(vds, vdsat):
+    """Smallest |V_ds| - |V_dsat| over a run, for devices of either type."""
+    vds, vdsat = np.asarray(vds, dtype=float), np.asarray(vdsat, dtype=float)
+    if vds.shape != vdsat.shape or vds.size == 0:
+        raise MeasurementError(f"cannot compare {vds.size} V_ds samples with {vdsat.size} V_dsat samples")
+    return float(np.min(np.abs(vds) - np.abs(vdsat)))

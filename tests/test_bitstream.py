@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_bitstream.py    output bits, DAC polarity and saturation margin
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import seam
+
+PERIOD = 31.25e-9
+VDD    = 1.2
+
+
+def logic(bits, start, offset, edge=0.1e-9):
+    """Piecewise-linear logic waveform that takes bit k from start + k T + offset."""
+    time, value = [0.0], [VDD * bits[0]]
+    for k, bit in enumerate(bits):
+        at = (start + k) * PERIOD + offset
+        time += [at, at + edge]
+        value += [value[-1], VDD * bit]
+    time.append((start + len(bits) + 2) * PERIOD)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def phases(bits, start):
+    """FB1S and FB1C of a correct DAC: crossed for 1, straight for 0, in the low half."""
+    time = np.arange(0, (start + len(bits) + 2) * PERIOD, PERIOD / 40)
+    index = np.floor(time / PERIOD).astype(int) - start
+    low = np.mod(time, PERIOD) > PERIOD / 2 + 1e-9
+    bit = np.array([bits[k] if 0 <= k < len(bits) else 0 for k in index])
+    in_run = (index >= 0) & (index < len(bits))
+    crossed = VDD * (low & in_run & (bit == 1))
+    straight = VDD * (low & in_run & (bit == 0))
+    return time, straight, crossed
+
+
+BITS = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0]
+
+
+# ----------------------------------------------------------------------------
+# Output bits
+# ----------------------------------------------------------------------------
+
+def test_bits_are_taken_at_the_edge_that_ends_each_period():
+    # DOUT takes bit k on the falling edge inside period k
+    time, dout = logic(BITS, 5, PERIOD / 2 + 0.3e-9)
+    bits = seam.output_bits(time, dout, PERIOD, 5, len(BITS), VDD)
+    assert list(bits) == BITS
+
+
+def test_one_period_late_reads_shifted_bits():
+    time, dout = logic(BITS, 5, PERIOD / 2 + 0.3e-9)
+    bits = seam.output_bits(time, dout, PERIOD, 4, len(BITS), VDD)
+    assert list(bits[1:]) == BITS[:-1]
+
+
+def test_truncated_run_fails():
+    time, dout = logic(BITS, 5, PERIOD / 2 + 0.3e-9)
+    keep = time < 12 * PERIOD
+    with pytest.raises(seam.MeasurementError, match="truncated"):
+        seam.output_bits(time[keep], dout[keep], PERIOD, 5, len(BITS), VDD)
+
+
+# ----------------------------------------------------------------------------
+# DAC polarity
+# ----------------------------------------------------------------------------
+
+def test_matching_phases_give_no_error():
+    time, straight, crossed = phases(BITS, 5)
+    assert seam.polarity_errors(time, BITS, straight, crossed, PERIOD, 5, VDD) == 0
+
+
+def test_swapped_phases_are_all_errors():
+    time, straight, crossed = phases(BITS, 5)
+    assert seam.polarity_errors(time, BITS, crossed, straight, PERIOD, 5, VDD) == len(BITS)
+
+
+def test_a_period_with_no_pulse_is_an_error():
+    time, straight, crossed = phases(BITS, 5)
+    dead = (time >= 7 * PERIOD) & (time < 8 * PERIOD)
+    straight, crossed = straight.copy(), crossed.copy()
+    straight[dead] = 0
+    crossed[dead] = 0
+    assert seam.polarity_errors(time, BITS, straight, crossed, PERIOD, 5, VDD) == 1
+
+
+# ----------------------------------------------------------------------------
+# Saturation margin
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vds, vdsat, margin", [
+    ([0.30, 0.20], [0.10, 0.15], 0.05),
+    ([0.20, 0.30], [0.15, 0.10], 0.05),
+    ([-0.30, -0.20], [-0.10, -0.15], 0.05),
+    ([0.25, -0.40], [0.30, -0.10], -0.05),
+    ([-0.40, 0.25], [-0.10, 0.30], -0.05),
+])
+def test_margin_is_the_smallest_in_either_order_and_sign(vds, vdsat, margin):
+    assert seam.saturation_margin(vds, vdsat) == pytest.approx(margin, abs=1e-12)
+
+
+def test_margin_needs_matching_samples():
+    with pytest.raises(seam.MeasurementError):
+        seam.saturation_margin([0.3, 0.2], [0.1])
