@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/seam.toml
 
-.PHONY: all conversion bench pytest signoff test crossings clean
+.PHONY: all conversion bench pytest signoff test times clean
 
 # DC conversion at the typical corner, printing the decoded values
 all: conversion
@@ -26,6 +26,10 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
+
+# wall time of every run of the last sign-off
+times:
+	$(PYTHON) tools/bench_times.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -6,14 +6,17 @@
 .include dac_fixture.spice
 
 .control
-tran 0.2n 190n
+tran 0.2n 205n
 
-* period 4 is crossed, period 5 straight; each base is the sink current just before its pulse
+* period 4 is crossed, period 5 straight. X still recovers from the last
+* pulse during precharge, so the sink baseline under each pulse is the mean
+* of the precharge windows before and after it.
 let id = (i(vx1p) - i(vx1n)) / 2
 meas tran base4 avg id from=130n to=139n
 meas tran base5 avg id from=161n to=170n
-let id4 = id - base4
-let id5 = id - base5
+meas tran base6 avg id from=192n to=201n
+let id4 = id - (base4 + base5) / 2
+let id5 = id - (base5 + base6) / 2
 meas tran q4 integ id4 from=140n to=157n
 meas tran q5 integ id5 from=171n to=188n
 

@@ -21,11 +21,12 @@ XMP1B  B1   PRE  VREFN VSS  sg13_lv_nmos w=2u     l=0.13u ng=1  as=0.68p ad=0.68
 XRD1T  T1   TR1  VSS    rppd w=1u l=14.3u b=0
 XRD1B  B1   BR1  VSS    rppd w=1u l=14.3u b=0
 
-* output switches, under 100 ohm at 1.08 V
-XMS1TP TR1  FB1S X1P VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMS1BN BR1  FB1S X1N VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMS1TN TR1  FB1C X1N VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMS1BP BR1  FB1C X1P VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* output switches, 36 um because the one on the top plate has its source at X
+* and under 0.1 V of overdrive at ss_cold
+XMS1TP TR1  FB1S X1P VSS  sg13_lv_nmos w=36u    l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+XMS1BN BR1  FB1S X1N VSS  sg13_lv_nmos w=36u    l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+XMS1TN TR1  FB1C X1N VSS  sg13_lv_nmos w=36u    l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+XMS1BP BR1  FB1C X1P VSS  sg13_lv_nmos w=36u    l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
 
 * ----------------------------------------------------------------------------
 * DAC2, 40 uA peak, RC = T/10
@@ -41,10 +42,11 @@ XMP2B  B2   PRE  VREFN VSS  sg13_lv_nmos w=1u     l=0.13u ng=1  as=0.34p ad=0.34
 XRD2T  T2   TR2  VSS    rppd w=1u l=36.6u b=0
 XRD2B  B2   BR2  VSS    rppd w=1u l=36.6u b=0
 
-XMS2TP TR2  FB2S X2P VSS  sg13_lv_nmos w=4u     l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMS2BN BR2  FB2S X2N VSS  sg13_lv_nmos w=4u     l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMS2TN TR2  FB2C X2N VSS  sg13_lv_nmos w=4u     l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMS2BP BR2  FB2C X2P VSS  sg13_lv_nmos w=4u     l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* output switches, 12 um for the same overdrive at ss_cold
+XMS2TP TR2  FB2S X2P VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMS2BN BR2  FB2S X2N VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMS2TN TR2  FB2C X2N VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMS2BP BR2  FB2C X2P VSS  sg13_lv_nmos w=12u    l=0.13u ng=6  as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 * ----------------------------------------------------------------------------
 * Integrator 1 sources, 0.1 V to 0.12 V on each rppd

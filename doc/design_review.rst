@@ -44,8 +44,10 @@ unless it says otherwise, and every figure it gives is schematic.
      - Switch and input resistance take the DAC RC to 1.5 to 1.8 T/10 at
        ss_hot, and the width sensitivity past 0.15%.
      - high
-     - Regulated input cascodes hold X, switches are sized under 100 ohm,
-       rppd is sized for the whole loop.
+     - Regulated input cascodes hold X. The output switches are 36 um
+       (DAC1) and 12 um (DAC2), because the top-plate switch has its source
+       at X and little overdrive at ss_cold (see the design note on the DAC
+       switch).
      - Bench ``dac1`` prints ``rppd_share_pct`` at the pulse peak. Rows
        ``width_dac1`` and ``width_dac2`` at every corner.
    * - R4

@@ -1,0 +1,33 @@
+.. ---------------------------------------------------------------------------
+.. failure_dac_switch.rst    DAC output switch starved at ss_cold
+.. ---------------------------------------------------------------------------
+
+================================================
+Design note: DAC output switch starved at ss_cold
+================================================
+
+Symptom
+=======
+
+At ss_cold the DAC1 charge changed by 0.22% for a 1% longer pulse, against
+the 0.15% row, and the rppd resistors held only 47% of the loop voltage at
+the pulse peak. The peak current was 46 uA instead of about 100 uA.
+
+Cause
+=====
+
+The top-plate output switch conducts from the resistor end (near 0.85 V at
+the start of the pulse) into X, so its source is X itself, at 0.44 V at
+ss_cold. With 1.08 V on its gate and the body effect of a source 0.44 V
+above the substrate, a 12 um device had well under 0.1 V of overdrive and
+carried the pulse in saturation, with 0.4 V across it.
+
+Fix
+===
+
+The DAC1 output switches are 36 um and the DAC2 ones 12 um. The width
+sensitivity at ss_cold became 0.10% for DAC1 and 0.11% for DAC2, and at tt
+0.010% and 0.035% (schematic, ``signoff sim signoff/seam.toml pulse_width``
+in a scratch copy). The extra switch junctions add about 10% of parasitic
+charge to each DAC pulse, which the full scale measured at each corner
+includes.
