@@ -13,8 +13,9 @@ The plan was reviewed before any circuit was drawn, by reading and by
 arithmetic on ideal loop equations. A second reading of the plan and the
 specification added case S1. The table below keeps each failing case, its
 severity, the fix or the reason for none, and the testbench or run that now
-covers it. A run named here is a ``signoff`` run of ``signoff/seam.toml``
-unless it says otherwise, and every figure it gives is schematic.
+covers it. The figures quoted come from run CI-161f373 (``bash .ci/run``
+in a fresh clone of commit 161f373, whose tables are in the README), and
+every one of them is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -32,14 +33,18 @@ unless it says otherwise, and every figure it gives is schematic.
      - 9.5 pF a leg (2.5 pF across the legs and 4.5 pF to VSS), so a state
        of 2.8 full-scale charges stays within +-0.1 V.
      - Bench ``conversion`` prints ``y1_swing_mv`` (largest Y1 excursion a
-       leg) at every corner. The model's state extremes come with the model.
+       leg) at every corner: 92 mV to 140 mV, so ff_hot exceeds the
+       +-0.1 V budget and the case stays open. The model's state extremes
+       come with the model.
    * - R2
      - Saturation voltages at 105 C need 1.27 V to 1.34 V of stack at 1.08 V.
      - high
      - Corner ss_hot in the locked corners. Stack re-budgeted on simulated
        saturation voltages (see the design note on the integrator stack).
      - Every row at ss_hot. Bench ``conversion`` prints ``stack_margin_mv``
-       (smallest V_ds - V_dsat over the integrator 1 stack) at every corner.
+       (smallest V_ds - V_dsat over the integrator 1 stack) at every corner:
+       -72 mV to -96 mV, so a stack device leaves saturation for part of the
+       run and the case stays open.
    * - R3
      - Switch and input resistance take the DAC RC to 1.5 to 1.8 T/10 at
        ss_hot, and the width sensitivity past 0.15%.
@@ -48,8 +53,10 @@ unless it says otherwise, and every figure it gives is schematic.
        (DAC1) and 12 um (DAC2), because the top-plate switch has its source
        at X and little overdrive at ss_cold (see the design note on the DAC
        switch).
-     - Bench ``dac1`` prints ``rppd_share_pct`` at the pulse peak. Rows
-       ``width_dac1`` and ``width_dac2`` at every corner.
+     - Bench ``dac1`` prints ``rppd_share_pct`` at the pulse peak: 73.5% at
+       tt (mean of 30 samples), under the 85% target, so the case stays
+       open. Rows ``width_dac1`` and ``width_dac2`` hold at every corner on
+       the schematic (worst 0.120%, ss_hot).
    * - R4
      - A single degenerated load and rhigh sense resistors give 21 dB to
        38 dB of integrator gain.
@@ -57,7 +64,7 @@ unless it says otherwise, and every figure it gives is schematic.
      - Cascoded loads above Y. The common mode is sensed at the midpoint of
        the output transconductor's degeneration, which does not load Y.
      - Bench ``integrator`` prints ``y1_node_mohm``, ``y2_node_mohm`` and
-       both gains at every corner.
+       both gains at every corner (worst 41.8 dB, integrator 1 at ss_cold).
    * - R5
      - A self-biased master lets the sources fall below the 100 uA DAC1 peak
        at ss_cold.
@@ -66,8 +73,8 @@ unless it says otherwise, and every figure it gives is schematic.
        the sinks are 12 times its 10 uA. The reference loop has its own
        stability row.
      - Bench ``conversion`` prints ``cascode_min_ua`` (smallest input
-       cascode current during a DAC1 pulse at +0.5 FS). Row
-       ``bias_stability``.
+       cascode current during a DAC1 pulse at +0.5 FS): 52 uA to 63 uA. Row
+       ``bias_stability`` (worst 47.3 deg, ff_hot).
    * - R6
      - Full scale is 9 uA at cap bcs while the transducer gives 10 uA, and a
        second-order 1-bit loop is stable only to about 0.9 FS.
@@ -82,36 +89,40 @@ unless it says otherwise, and every figure it gives is schematic.
      - Q = 1 when the loop filter output is positive, both DACs then take
        charge out of X+, DOUT = Q, decode 2p - 1.
      - ``tests/test_decimate.py`` pins the decode sign on a 0.75-density
-       case. Bench ``conversion`` prints ``density_plus_half``.
+       case. Bench ``conversion`` prints ``density_plus_half`` (0.738 to
+       0.741).
    * - R8
      - DOUT valid at CLK rising raced the output latch.
      - medium
      - DOUT is captured inside the IP by a kit flip-flop on CLK falling.
      - Bench ``conversion`` prints ``polarity_errors``: every captured bit
-       against the DAC1 phase that ran in its period, at every corner.
+       against the DAC1 phase that ran in its period, at every corner (0 at
+       all four). ``tests/test_bitstream.py`` tests that comparison.
    * - R9
      - sigma(dVx) of 0.25 mV fails the DAC1 mismatch row on 41% of seed
        sets.
      - medium
      - The X level is now set by the booster of the regulated cascode, so
        its area sets sigma(dVx). Not sized yet.
-     - Row ``dac1_mismatch`` with 30 samples; the 300-sample comparison is
-       not run yet.
+     - Row ``dac1_mismatch`` with 30 samples, whose bench is not yet able
+       to resolve the figure (see ``signoff/pending``). The 300-sample
+       comparison is not run yet.
    * - R10
      - A start-up injector into a dead core passes a floor on the master
        current.
      - medium
      - The start-up figure is the integrator 1 sink current after a slow
        ramp over the same from a run started in the on state.
-     - Bench ``startup`` prints ``bias_ratio``. The planted fault that
-       breaks the core's feedback is not built yet.
+     - Bench ``startup`` prints ``bias_ratio`` (1.000 at every corner). The
+       planted fault that breaks the core's feedback is not built yet.
    * - R11
      - Offset scales with source current over full scale, 8.3% with a PTAT
        master.
      - medium
      - Tracking bias (R5), sources sized for 0.15% each.
      - Rows ``offset`` and ``offset_stretch`` with 30 samples at every
-       corner.
+       corner: 7.5% at ff_hot meets the 8% row and misses the 4% stretch
+       row.
    * - R12
      - A configuration of kind models runs no DRC, LVS or extraction.
      - medium
@@ -123,7 +134,8 @@ unless it says otherwise, and every figure it gives is schematic.
      - medium
      - The start-up deck stops CLK, conversion uses 350 periods an input,
        and the planted fault aims at a short bench.
-     - The README's table of bench times from the CI run.
+     - The README's table of bench times from CI-161f373 (92 core-minutes,
+       18 minutes on 8 cores).
    * - S1
      - The integrator gain bench parks the DACs, which in operation load X
        like 1/(f C): 80 k (DAC1) and 200 k (DAC2) across the legs at tt.

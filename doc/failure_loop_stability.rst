@@ -30,6 +30,8 @@ The CMFB sources are now 32 um / 1 um, and most of each integrating
 capacitor is moved to common mode: integrator 1 has 2.5 pF across the legs
 and 4.5 pF from each leg to VSS (still 9.5 pF a leg differentially),
 integrator 2 has 1 pF across and 4.5 pF to VSS. The bias loop's Miller
-capacitor is 2 pF with a 10 k nulling resistor. At tt the margins became
-54 deg, 64 deg and 63 deg (schematic, ``signoff sim signoff/seam.toml
-stability --corner tt``).
+capacitor has a 10 k nulling resistor. With 2 pF the bias loop kept
+41.8 deg at ff_hot, so the capacitor is 3 pF. Run CI-161f373 gave, from tt
+to ff_hot, 59.5, 71.6, 63.4 and 47.3 deg for the bias loop, 64.1, 68.6,
+72.3 and 64.6 deg for the integrator 1 CMFB and 63.3, 67.9, 71.0 and
+62.1 deg for the integrator 2 CMFB.
