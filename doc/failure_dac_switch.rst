@@ -25,9 +25,9 @@ carried the pulse in saturation, with 0.4 V across it.
 Fix
 ===
 
-The DAC1 output switches are 36 um and the DAC2 ones 12 um. The width
-sensitivity at ss_cold became 0.10% for DAC1 and 0.11% for DAC2, and at tt
-0.010% and 0.035% (schematic, ``signoff sim signoff/seam.toml pulse_width``
-in a scratch copy). The extra switch junctions add about 10% of parasitic
+The DAC1 output switches are 36 um and the DAC2 ones 12 um. Run CI-161f373
+gave a width sensitivity of 0.103% (DAC1) and 0.102% (DAC2) at ss_cold,
+0.120% and 0.082% at ss_hot, and 0.012% and 0.028% at tt (schematic). The
+rppd share of the DAC1 loop is still 73.5% at tt, under the plan's 85%. The extra switch junctions add about 10% of parasitic
 charge to each DAC pulse, which the full scale measured at each corner
 includes.

@@ -31,6 +31,7 @@ Every simulation runs with ``rshunt=1e12 gmin=1e-10 abstol=1e-10``. The
 shunt and gmin add at most a few nS to a node, against about 140 nS at Y2,
 the highest node resistance; abstol is 100 pA against a 5 nA step in the
 offset sweep. ``klu`` also gave an operating point but failed the offset
-sweep at ss_cold, and it breaks .noise, so it is not used. Each option set
-was checked with ``signoff sim`` at ss_cold on the integrator, stability,
-start-up, DAC, pulse-width, offset and power testbenches.
+sweep at ss_cold, and it breaks .noise, so it is not used. The chosen set
+was run with ``signoff sim`` at ss_cold on the integrator, stability,
+start-up, DAC, pulse-width, offset and power testbenches, and run
+CI-161f373 used it at every corner with no operating-point failure.
