@@ -67,28 +67,22 @@ def measured(log, name):
 # ----------------------------------------------------------------------------
 
 def full_scale():
-    _, log = simulate("full_scale", f"""
-.include {ROOT}/benches/dac_fixture.spice
-.control
-tran 0.2n 190n
-let id = (i(vx1p) - i(vx1n)) / 2
-meas tran base4 avg id from=130n to=139n
-meas tran base5 avg id from=161n to=170n
-let id4 = id - base4
-let id5 = id - base5
-meas tran q4 integ id4 from=140n to=157n
-meas tran q5 integ id5 from=171n to=188n
-let full_scale_a = (q5 - q4) / 2 / {PERIOD}
-print full_scale_a
-.endc""")
-    return measured(log, "full_scale_a")
+    """The full scale that the dac1 testbench measures at this corner, in A."""
+    deck = (ROOT / "benches/dac1.sp").read_text().splitlines()
+    fixture = f".include {ROOT}/benches/dac_fixture.spice"
+    body = [fixture if line.strip() == ".include dac_fixture.spice" else line
+            for line in deck[1:] if line.strip().lower() != ".end"]
+    if fixture not in body:
+        raise seam.MeasurementError("benches/dac1.sp no longer includes dac_fixture.spice as expected")
+    _, log = simulate("full_scale", "\n".join(body))
+    return measured(log, "full_scale_ua") * 1e-6
 
 
 # ----------------------------------------------------------------------------
 # One DC input
 # ----------------------------------------------------------------------------
 
-def convert(index, fraction, current):
+def convert(index, current):
     periods = RESET + SETTLE + BITS + 1
     vectors = [
         "v(dout)", f"v({TOP}.fb1s)", f"v({TOP}.fb1c)",
@@ -160,7 +154,7 @@ def main():
     if not 5e-6 < scale < 20e-6:
         raise seam.MeasurementError(f"full scale of {scale:.3e} A is outside any working range")
 
-    results = [convert(index, fraction, fraction * scale) for index, fraction in enumerate(INPUTS)]
+    results = [convert(index, fraction * scale) for index, fraction in enumerate(INPUTS)]
     error, worst = seam.largest_error([result["decoded"] for result in results], INPUTS)
     high = results[INPUTS.index(0.5)]
 

@@ -28,7 +28,7 @@ def main(root):
     table = defaultdict(dict)
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            corner, _, sample = run.name.partition("_sample_")
+            corner = run.name.partition("_sample_")[0]
             entry = table[bench.name].setdefault(corner, [0.0, 0])
             entry[0] += run_seconds(run)
             entry[1] += 1
