@@ -13,8 +13,8 @@ The plan was reviewed before any circuit was drawn, by reading and by
 arithmetic on ideal loop equations. A second reading of the plan and the
 specification added case S1. The table below keeps each failing case, its
 severity, the fix or the reason for none, and the testbench or run that now
-covers it. The figures quoted come from run CI-161f373 (``bash .ci/run``
-in a fresh clone of commit 161f373, whose tables are in the README), and
+covers it. The figures quoted come from run CI-8ba63eb (``bash .ci/run``
+in a fresh clone of commit 8ba63eb, whose tables are in the README), and
 every one of them is schematic.
 
 .. list-table::
@@ -33,7 +33,7 @@ every one of them is schematic.
      - 9.5 pF a leg (2.5 pF across the legs and 4.5 pF to VSS), so a state
        of 2.8 full-scale charges stays within +-0.1 V.
      - Bench ``conversion`` prints ``y1_swing_mv`` (largest Y1 excursion a
-       leg) at every corner: 92 mV to 140 mV, so ff_hot exceeds the
+       leg) at every corner: 93 mV to 143 mV, so ff_hot exceeds the
        +-0.1 V budget and the case stays open. The model's state extremes
        come with the model.
    * - R2
@@ -43,7 +43,7 @@ every one of them is schematic.
        saturation voltages (see the design note on the integrator stack).
      - Every row at ss_hot. Bench ``conversion`` prints ``stack_margin_mv``
        (smallest V_ds - V_dsat over the integrator 1 stack) at every corner:
-       -72 mV to -96 mV, so a stack device leaves saturation for part of the
+       -72 mV to -95 mV, so a stack device leaves saturation for part of the
        run and the case stays open.
    * - R3
      - Switch and input resistance take the DAC RC to 1.5 to 1.8 T/10 at
@@ -89,8 +89,8 @@ every one of them is schematic.
      - Q = 1 when the loop filter output is positive, both DACs then take
        charge out of X+, DOUT = Q, decode 2p - 1.
      - ``tests/test_decimate.py`` pins the decode sign on a 0.75-density
-       case. Bench ``conversion`` prints ``density_plus_half`` (0.738 to
-       0.741).
+       case. Bench ``conversion`` prints ``density_plus_half`` (0.741 at
+       every corner).
    * - R8
      - DOUT valid at CLK rising raced the output latch.
      - medium
@@ -105,7 +105,7 @@ every one of them is schematic.
      - The X level is now set by the booster of the regulated cascode, so
        its area sets sigma(dVx). Not sized yet.
      - Row ``dac1_mismatch`` with 30 samples, whose bench is not yet able
-       to resolve the figure (see ``signoff/pending``). The 300-sample
+       to resolve the figure (see the design note on the DAC1 bench). The 300-sample
        comparison is not run yet.
    * - R10
      - A start-up injector into a dead core passes a floor on the master
@@ -134,8 +134,8 @@ every one of them is schematic.
      - medium
      - The start-up deck stops CLK, conversion uses 350 periods an input,
        and the planted fault aims at a short bench.
-     - The README's table of bench times from CI-161f373 (92 core-minutes,
-       18 minutes on 8 cores).
+     - The README's table of bench times from CI-8ba63eb (74 core-minutes,
+       15 minutes on 8 cores).
    * - S1
      - The integrator gain bench parks the DACs, which in operation load X
        like 1/(f C): 80 k (DAC1) and 200 k (DAC2) across the legs at tt.

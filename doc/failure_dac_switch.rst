@@ -25,7 +25,7 @@ carried the pulse in saturation, with 0.4 V across it.
 Fix
 ===
 
-The DAC1 output switches are 36 um and the DAC2 ones 12 um. Run CI-161f373
+The DAC1 output switches are 36 um and the DAC2 ones 12 um. Run CI-8ba63eb
 gave a width sensitivity of 0.103% (DAC1) and 0.102% (DAC2) at ss_cold,
 0.120% and 0.082% at ss_hot, and 0.012% and 0.028% at tt (schematic). The
 rppd share of the DAC1 loop is still 73.5% at tt, under the plan's 85%. The extra switch junctions add about 10% of parasitic

@@ -38,6 +38,6 @@ loading of case S1).
 At the hot corners the sinks and the PMOS loads were still in triode
 (V_ds 0.21 V against V_dsat 0.23 V and 0.22 V at ss_hot). The sinks became
 96 um / 2 um, the loads 480 um / 4 um and the level shift 16 k. Run
-CI-161f373 then gave 51.4 dB, 41.8 dB, 43.6 dB and 45.3 dB for integrator 1
+CI-8ba63eb then gave 51.4 dB, 41.8 dB, 43.6 dB and 45.3 dB for integrator 1
 and 55.9 dB, 46.8 dB, 47.2 dB and 47.6 dB for integrator 2 at tt, ss_cold,
 ss_hot and ff_hot.

@@ -31,7 +31,7 @@ capacitor is moved to common mode: integrator 1 has 2.5 pF across the legs
 and 4.5 pF from each leg to VSS (still 9.5 pF a leg differentially),
 integrator 2 has 1 pF across and 4.5 pF to VSS. The bias loop's Miller
 capacitor has a 10 k nulling resistor. With 2 pF the bias loop kept
-41.8 deg at ff_hot, so the capacitor is 3 pF. Run CI-161f373 gave, from tt
+41.8 deg at ff_hot, so the capacitor is 3 pF. Run CI-8ba63eb gave, from tt
 to ff_hot, 59.5, 71.6, 63.4 and 47.3 deg for the bias loop, 64.1, 68.6,
 72.3 and 64.6 deg for the integrator 1 CMFB and 63.3, 67.9, 71.0 and
 62.1 deg for the integrator 2 CMFB.

@@ -34,4 +34,4 @@ offset sweep. ``klu`` also gave an operating point but failed the offset
 sweep at ss_cold, and it breaks .noise, so it is not used. The chosen set
 was run with ``signoff sim`` at ss_cold on the integrator, stability,
 start-up, DAC, pulse-width, offset and power testbenches, and run
-CI-161f373 used it at every corner with no operating-point failure.
+CI-8ba63eb used it at every corner with no operating-point failure.

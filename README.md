@@ -17,7 +17,7 @@ SEAM is a current-input, second-order continuous-time sigma-delta modulator for 
 
 ## 1 Results
 
-Every figure below is a transistor-level schematic simulation in ngspice 45 with junction areas and estimated wire loads. Nothing is extracted yet, and the model rows wait for the behavioural model. The figures come from run CI-161f373: `bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 161f373, on 2026-12-21 (8 cores, 1115 s in all). Its verdict was SIGNOFF OPEN: every missed row is in `signoff/pending`.
+Every figure below is a transistor-level schematic simulation in ngspice 45 with junction areas and estimated wire loads. Nothing is extracted yet, and the model rows wait for the behavioural model. The figures come from run CI-8ba63eb: `bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 8ba63eb, on 2026-12-21 (8 cores, 900 s in all). Its verdict was SIGNOFF OPEN: every missed row is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below is a transistor-level schematic simulation in ngspice 45 with
 | Integrator 1 DC gain (dB) | at least 40 | 51.4 | 41.8 | 43.6 | 45.3 | schematic | met |
 | Integrator 2 DC gain (dB) | at least 40 | 55.9 | 46.8 | 47.2 | 47.6 | schematic | met |
 | Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.936 | | | | schematic | met |
-| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.56 | 0.70 | 0.71 | 1.26 | schematic, whole modulator | met |
+| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.52 | 0.65 | 0.52 | 1.04 | schematic, whole modulator | met |
 | CMFB 1 phase margin (deg) | at least 45 | 64.1 | 68.6 | 72.3 | 64.6 | schematic | met |
 | CMFB 2 phase margin (deg) | at least 45 | 63.3 | 67.9 | 71.0 | 62.1 | schematic | met |
 | Bias loop phase margin (deg) | at least 45 | 59.5 | 71.6 | 63.4 | 47.3 | schematic | met |
@@ -42,34 +42,34 @@ The same run printed the figures below for the design review. Full scale is the 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Full scale (uA) | 10.98 | 11.65 | 11.77 | 10.00 |
-| Decoded -0.5 / 0 / +0.5 FS | -0.4945 / 0.0000 / 0.4944 | -0.4930 / 0.0001 / 0.4930 | -0.4929 / -0.0001 / 0.4930 | -0.4874 / 0.0000 / 0.4874 |
-| Ones density at +0.5 FS | 0.741 | 0.741 | 0.741 | 0.738 |
+| Full scale (uA) | 10.99 | 11.66 | 11.81 | 10.05 |
+| Decoded -0.5 / 0 / +0.5 FS | -0.4948 / 0.0000 / 0.4948 | -0.4935 / 0.0001 / 0.4937 | -0.4948 / -0.0001 / 0.4948 | -0.4896 / 0.0000 / 0.4899 |
+| Ones density at +0.5 FS | 0.741 | 0.741 | 0.741 | 0.741 |
 | DOUT bits against DAC1 phase, errors | 0 | 0 | 0 | 0 |
-| Largest Y1 excursion a leg (mV) | 119 | 129 | 92 | 140 |
-| Smallest V_ds - V_dsat, integrator 1 stack (mV) | -72 | -96 | -90 | -90 |
+| Largest Y1 excursion a leg (mV) | 119 | 128 | 93 | 143 |
+| Smallest V_ds - V_dsat, integrator 1 stack (mV) | -72 | -95 | -91 | -92 |
 | Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 53 | 52 | 58 | 63 |
 | Node resistance at Y1 / Y2 (Mohm) | 5.09 / 8.05 | 1.83 / 2.96 | 2.04 / 3.32 | 2.35 / 2.96 |
 | rppd share of the DAC1 loop at the pulse peak (%) | 73.5 (mean of 30 samples) | | | |
 
 A negative stack margin means that some device of the integrator 1 stack leaves saturation for part of the run, and the rppd share is below the plan's 85%. Both are open design work for the corner closure.
 
-The wall time of each sign-off run in CI-161f373 is given below, from `make times` (each run is one ngspice process on one core). The whole spec check took 92 core-minutes, 18 minutes on 8 cores.
+The wall time of each sign-off run in CI-8ba63eb is given below, from `make times` (each run is one ngspice process on one core). The whole spec check took 74 core-minutes, 15 minutes on 8 cores.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 804 s | 835 s | 780 s | 746 s |
-| dac1 | 523 s (30 samples) | | | |
-| integrator | 5 s | 1 s | 1 s | 2 s |
-| offset | 491 s (30 samples) | 368 s (30 samples) | 342 s (30 samples) | 299 s (30 samples) |
-| power | 99 s | | | |
-| pulse_width | 31 s | 28 s | 29 s | 27 s |
-| stability | 11 s | 5 s | 15 s | 6 s |
-| startup | 13 s | 14 s | 15 s | 14 s |
+| conversion | 672 s | 682 s | 630 s | 615 s |
+| dac1 | 489 s (30 samples) | | | |
+| integrator | 5 s | 2 s | 1 s | 1 s |
+| offset | 306 s (30 samples) | 251 s (30 samples) | 264 s (30 samples) | 243 s (30 samples) |
+| power | 87 s | | | |
+| pulse_width | 32 s | 30 s | 29 s | 29 s |
+| stability | 12 s | 6 s | 16 s | 7 s |
+| startup | 16 s | 15 s | 13 s | 12 s |
 
 ## 2 Use
 
-`make` converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints the decoded values (about 14 minutes of one core). `make test` runs the measurement tests and then the whole sign-off, `signoff run signoff/seam.toml`. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
+`make` converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints the decoded values (about 12 minutes of one core). `make test` runs the measurement tests and then the whole sign-off, `signoff run signoff/seam.toml`. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
 The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`.
 
