@@ -6,26 +6,64 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/seam.toml
 
-.PHONY: all conversion bench pytest signoff test times clean
+.PHONY: all setup conversion bench pytest layout extracted signoff test times crossings mismatch300 clean
 
 # DC conversion at the typical corner, printing the decoded values
-all: conversion
+all: setup conversion
 
-conversion:
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+# Python packages, once per change of requirements.txt
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The run takes about 12 minutes, so its log is followed while it runs and
+# each decoded value shows as soon as its input is done.
+CONVERSION_LOG := build/signoff/seam.sim.conversion/spec/conversion/tt/command.log
+conversion: setup
+	rm -rf build/signoff/seam.sim.conversion
+	@$(SIGNOFF) sim $(CONFIG) conversion --corner tt > build/conversion.txt 2>&1 & run=$$!; \
+	until [ -f $(CONVERSION_LOG) ] || ! kill -0 $$run 2>/dev/null; do sleep 1; done; \
+	if [ -f $(CONVERSION_LOG) ]; then tail -n +1 -f --pid=$$run $(CONVERSION_LOG); fi; \
+	wait $$run; status=$$?; cat build/conversion.txt; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=dac1 CORNER=ss_hot
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# drawn core, build/layout/seam_core.gds
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/seam_core.py -rd out=build/layout/seam_core.gds
+
+# Magic's extraction of the drawn core with its parallel fingers merged
+extracted: layout
+	$(SIGNOFF) extract tools/extract.toml seam_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/seam_core.spice build/extracted/seam_core_merged.spice
+
+# both configurations whole, the drawn core first; either verdict can fail the run
+signoff: extracted
+	@status=0; \
+	for config in signoff/seam_core.toml $(CONFIG); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
+
+# short benches at the corners between the locked ones, into doc/crossings.md
+crossings: setup
+	bash tools/crossings.sh
+
+# dac1 and offset with 300 mismatch samples at tt, about 20 minutes on 8 cores
+mismatch300: setup
+	@$(SIGNOFF) sim $(CONFIG) dac1 offset --corner tt --samples 300 --out build/mismatch300 \
+	    > build/mismatch300.txt 2>&1; status=$$?; cat build/mismatch300.txt; exit $$status
 
 # wall time of every run of the last sign-off
 times:

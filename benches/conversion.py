@@ -19,6 +19,9 @@ import seam  # noqa: E402
 PERIOD      = 31.25e-9
 DECIMATION  = 64
 RESET       = 2
+# RST_N rises in the high phase of period 1, clear of the CLK edge on which
+# the phase gates release the DACs
+RELEASE     = 1.25
 SETTLE      = 24
 BITS        = 5 * DECIMATION + 1
 INPUTS      = (-0.5, 0.0, 0.5)
@@ -28,9 +31,18 @@ INPUTS      = (-0.5, 0.0, 0.5)
 OPTIONS = ".option reltol=1e-3 trtol=20 method=gear"
 
 TOP = "xdut.xseam"
-# PSP reports V_ds and V_dsat of a PMOS as positive numbers too
-STACK = ["xcore.xmn1p", "xcore.xmn1n", "xint1.xmcp", "xint1.xmcn",
-         "xint1.xmpcp", "xint1.xmpcn", "xcore.xmp1p", "xcore.xmp1n"]
+
+# Integrator 1 devices probed by name. The core's devices are renumbered when
+# the extracted core stands in, so their V_ds comes from node voltages and
+# their V_dsat from the bias replica at the same current density.
+DEVICES = ["xint1.xmcp", "xint1.xmcn", "xint1.xmpcp", "xint1.xmpcn",
+           "xint1.xmbp", "xint1.xmbn", "xint1.xmlbp", "xint1.xmlbn"]
+CORE = {
+    "xcore.xmn1p": ("inp", f"{TOP}.xcore.sn1p", "xbias.xms1"),
+    "xcore.xmn1n": ("inn", f"{TOP}.xcore.sn1n", "xbias.xms1"),
+    "xcore.xmp1p": (f"{TOP}.xcore.sp1p", f"{TOP}.z1p", "xbias.xmp1"),
+    "xcore.xmp1n": (f"{TOP}.xcore.sp1n", f"{TOP}.z1n", "xbias.xmp1"),
+}
 
 
 # ----------------------------------------------------------------------------
@@ -67,31 +79,46 @@ def measured(log, name):
 # ----------------------------------------------------------------------------
 
 def full_scale():
-    """The full scale that the dac1 testbench measures at this corner, in A."""
+    """DAC1 charge a period at DC over T at this corner, in A, from the dac1 testbench."""
     deck = (ROOT / "benches/dac1.sp").read_text().splitlines()
     fixture = f".include {ROOT}/benches/dac_fixture.spice"
-    body = [fixture if line.strip() == ".include dac_fixture.spice" else line
-            for line in deck[1:] if line.strip().lower() != ".end"]
-    if fixture not in body:
-        raise seam.MeasurementError("benches/dac1.sp no longer includes dac_fixture.spice as expected")
+    switch = "let dc_full_scale = 1"
+    replaced = {".include dac_fixture.spice": fixture, "let dc_full_scale = 0": switch}
+    body = [replaced.get(line.strip(), line) for line in deck[1:] if line.strip().lower() != ".end"]
+    if fixture not in body or switch not in body:
+        raise seam.MeasurementError("benches/dac1.sp no longer has the fixture include or the full-scale switch")
     _, log = simulate("full_scale", "\n".join(body))
-    return measured(log, "full_scale_ua") * 1e-6
+    if measured(log, "y1_drift_mv") > 20:
+        raise seam.MeasurementError("Y1 drifted in the full-scale runs, so X1 may not have been held")
+    return measured(log, "dc_full_scale_ua") * 1e-6
 
 
 # ----------------------------------------------------------------------------
 # One DC input
 # ----------------------------------------------------------------------------
 
+def probe(device, quantity):
+    return f"@n.{TOP}.{device}.nsg13_lv_{kind(device)}[{quantity}]"
+
+
 def convert(index, current):
+    # The input steps on as reset ends. Held in reset with the input on,
+    # integrator 1 saturates and takes some 60 periods to recover, more than
+    # the settling window allows.
     periods = RESET + SETTLE + BITS + 1
-    vectors = [
-        "v(dout)", f"v({TOP}.fb1s)", f"v({TOP}.fb1c)",
-        f"v({TOP}.xint1.y1p)", f"v({TOP}.xint1.y1n)",
-    ]
-    for device in STACK:
-        vectors += [f"@n.{TOP}.{device}.nsg13_lv_{kind(device)}[vds]", f"@n.{TOP}.{device}.nsg13_lv_{kind(device)}[vdss]"]
-    cascode = [f"@n.{TOP}.xint1.xmcp.nsg13_lv_nmos[ids]", f"@n.{TOP}.xint1.xmcn.nsg13_lv_nmos[ids]"]
-    vectors += cascode
+    vectors = {"dout": "v(dout)", "fb1s": f"v({TOP}.fb1s)", "fb1c": f"v({TOP}.fb1c)",
+               "y1p": f"v({TOP}.xint1.y1p)", "y1n": f"v({TOP}.xint1.y1n)",
+               "x1p": "v(inp)", "x1n": "v(inn)",
+               "cascode_p": probe("xint1.xmcp", "ids"), "cascode_n": probe("xint1.xmcn", "ids")}
+    for device in DEVICES:
+        vectors[f"{device} vds"] = probe(device, "vds")
+        vectors[f"{device} vdsat"] = probe(device, "vdss")
+    for device, (high, low, replica) in CORE.items():
+        vectors[f"{device} high"] = f"v({high})"
+        vectors[f"{device} low"] = f"v({low})"
+        vectors[f"{device} vdsat"] = probe(replica, "vdss")
+    names = list(vectors)
+    columns = " ".join(dict.fromkeys(vectors.values()))
 
     folder, _ = simulate(f"input{index}", f"""
 {OPTIONS}
@@ -104,45 +131,50 @@ vrefn   refn0 0     0.1
 rrefn   refn0 vrefn 100
 vclk    clk0  0     pulse(0 {{vdd}} 0 100p 100p {{period/2-100p}} {{period}})
 xclk    clk   clk0  vdd 0 sg13g2_buf_4
-vrst    rst0  0     pwl(0 0 {{{RESET}*period}} 0 {{{RESET}*period+100p}} {{vdd}})
+vrst    rst0  0     pwl(0 0 {{{RELEASE}*period}} 0 {{{RELEASE}*period+100p}} {{vdd}})
 xrst    rst_n rst0  vdd 0 sg13g2_buf_1
 rinp    inp   0     1meg
 cinp    inp   0     2p
 rinn    inn   0     1meg
 cinn    inn   0     2p
-iinp    0     inp   {current:.6e}
-iinn    inn   0     {current:.6e}
+iinp    0     inp   pwl(0 0 {{{RELEASE}*period}} 0 {{{RELEASE}*period+1n}} {current:.6e})
+iinn    inn   0     pwl(0 0 {{{RELEASE}*period}} 0 {{{RELEASE}*period+1n}} {current:.6e})
 xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 .control
-save {' '.join(vectors)}
+save {columns}
 tran 1n {periods * PERIOD:.6e}
-wrdata input{index}.txt {' '.join(vectors)}
+wrdata input{index}.txt {columns}
 .endc""")
 
-    time, dout, straight, crossed, y1p, y1n, *rest = seam.read_wrdata(folder / f"input{index}.txt", len(vectors))
+    unique = list(dict.fromkeys(vectors.values()))
+    time, *data = seam.read_wrdata(folder / f"input{index}.txt", len(unique))
+    wave = {name: data[unique.index(vectors[name])] for name in names}
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     first = RESET + SETTLE
-    bits = seam.output_bits(time, dout, PERIOD, first, BITS, vdd)
+    bits = seam.output_bits(time, wave["dout"], PERIOD, first, BITS, vdd)
     decoded = seam.dc_decode(bits, DECIMATION)
-    errors = seam.polarity_errors(time, bits, straight, crossed, PERIOD, first, vdd)
+    errors = seam.polarity_errors(time, bits, wave["fb1s"], wave["fb1c"], PERIOD, first, vdd)
 
     settled = time >= first * PERIOD
-    swing = float(np.max(np.abs(y1p - y1n)[settled]) / 2)
-    margin = min(seam.saturation_margin(rest[2 * number][settled], rest[2 * number + 1][settled])
-                 for number in range(len(STACK)))
-    cascode_currents = rest[2 * len(STACK):]
+    swing = float(np.max(np.abs(wave["y1p"] - wave["y1n"])[settled]) / 2)
+    excursion = max(seam.pulse_excursion(time, wave[leg], PERIOD, first, BITS) for leg in ("x1p", "x1n"))
+    margins = {device: seam.saturation_margin(wave[f"{device} vds"][settled], wave[f"{device} vdsat"][settled])
+               for device in DEVICES}
+    for device in CORE:
+        vds = wave[f"{device} high"] - wave[f"{device} low"]
+        margins[device] = seam.saturation_margin(vds[settled], wave[f"{device} vdsat"][settled])
     pulse = settled & (np.mod(time, PERIOD) > PERIOD / 2)
-    smallest_cascode = float(min(np.min(current[pulse]) for current in cascode_currents))
+    smallest_cascode = float(min(np.min(wave[leg][pulse]) for leg in ("cascode_p", "cascode_n")))
     return {
         "decoded": decoded, "density": seam.ones_density(bits), "polarity_errors": errors,
-        "swing": swing, "margin": margin, "cascode": smallest_cascode,
+        "swing": swing, "excursion": excursion, "margins": margins, "cascode": smallest_cascode,
     }
 
 
 def kind(device):
-    return "pmos" if re.search(r"xmp", device) else "nmos"
+    return "pmos" if re.search(r"\.xmp|\.xml", "." + device) else "nmos"
 
 
 # ----------------------------------------------------------------------------
@@ -153,21 +185,31 @@ def main():
     scale = full_scale()
     if not 5e-6 < scale < 20e-6:
         raise seam.MeasurementError(f"full scale of {scale:.3e} A is outside any working range")
+    print(f"full_scale_ua = {scale * 1e6:.4f}", flush=True)
 
-    results = [convert(index, fraction * scale) for index, fraction in enumerate(INPUTS)]
+    labels = {-0.5: "minus_half", 0.0: "zero", 0.5: "plus_half"}
+    results = []
+    for index, fraction in enumerate(INPUTS):
+        result = convert(index, fraction * scale)
+        results.append(result)
+        print(f"decoded_{labels[fraction]} = {result['decoded']:.5f}", flush=True)
+
     error, worst = seam.largest_error([result["decoded"] for result in results], INPUTS)
     high = results[INPUTS.index(0.5)]
+    margins = {}
+    for result in results:
+        for device, margin in result["margins"].items():
+            margins[device] = min(margin, margins.get(device, margin))
+    device, margin = seam.smallest_margin(margins)
 
-    print(f"full_scale_ua = {scale * 1e6:.4f}")
-    for fraction, result in zip(INPUTS, results):
-        label = {-0.5: "minus_half", 0.0: "zero", 0.5: "plus_half"}[fraction]
-        print(f"decoded_{label} = {result['decoded']:.5f}")
     print(f"tracking_error_pct = {error * 100:.4f}")
     print(f"worst_input_fs = {INPUTS[worst]:.2f}")
     print(f"density_plus_half = {high['density']:.5f}")
     print(f"polarity_errors = {sum(result['polarity_errors'] for result in results)}")
     print(f"y1_swing_mv = {max(result['swing'] for result in results) * 1e3:.2f}")
-    print(f"stack_margin_mv = {min(result['margin'] for result in results) * 1e3:.2f}")
+    print(f"x1_excursion_mv = {max(result['excursion'] for result in results) * 1e3:.2f}")
+    print(f"stack_margin_mv = {margin * 1e3:.2f}")
+    print(f"stack margin set by {device}")
     print(f"cascode_min_ua = {high['cascode'] * 1e6:.3f}")
 
 

@@ -3,13 +3,19 @@
 * dac_fixture.spice    DACs with forced decisions and ammeters
 * ----------------------------------------------------------------------------
 
-* Q alternates every period (crossed in even periods, straight in odd ones),
-* so each DAC delivers charge of both signs. The ammeters sit between the
-* core and the integrator inputs. X1 also carries the integrator 1 sinks,
-* whose DC current the measurement takes off before each pulse.
+* Q runs 0, 1, 1, 0 from the first period after reset and then repeats, so
+* every pulse sign follows each previous sign once in four periods, and the
+* state of integrator 1 swings evenly about zero. ones = 3 or 1 gives 1, 1,
+* 1, 0 or 1, 0, 0, 0 instead. Setting parked to 1 holds
+* RST_N low for the whole run, which parks both DACs: precharge on, output
+* switches off. The ammeters sit between the core and the integrator inputs.
 
 .param period    = 31.25n
 .param low_extra = 0
+.param parked    = 0
+.param trim      = 0
+.param ones      = 2
+.param step      = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, references, clock, reset and decisions
@@ -24,16 +30,25 @@ rrefn   refn0 vrefn 100
 * the low phase grows by low_extra, the high phase stays T/2
 vclk    clk0  0     pulse(0 {vdd} 0 100p 100p {period/2-100p} {period+low_extra})
 xclk    clk   clk0  vdd 0 sg13g2_buf_4
-vrst    rst0  0     pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+* RST_N rises in the high phase of period 1, clear of the CLK edge at which
+* the phase gates release the DACs, so the first pulse is always in period 2.
+vrst    rst0  0     pwl(0 0 {1.25*period} 0 {1.25*period+100p} {vdd*(1-parked)})
 xrst    rst_n rst0  vdd 0 sg13g2_buf_1
 
-vq      q0    0     pulse(0 {vdd} {period/4} 100p 100p {period+low_extra-100p} {2*(period+low_extra)})
+vq      q0    0     pulse(0 {vdd} {3*(period+low_extra)+period/4} 100p 100p {ones*(period+low_extra)-100p} {4*(period+low_extra)})
 xq      q     q0    vdd 0 sg13g2_buf_2
 xqb     qb    q0    vdd 0 sg13g2_inv_2
 
 * ----------------------------------------------------------------------------
-* Input source, 1 Mohm and 2 pF a leg, no signal
+* Input source, 1 Mohm and 2 pF a leg
 * ----------------------------------------------------------------------------
+
+* Q is forced, so no loop takes out the offset of integrator 1. A bench can
+* set trim to minus that offset, which centres Y1 as the modulator would.
+iin     x1n   x1p   dc {trim}
+* A DC input for runs at another ones density steps on with the release of
+* reset, because the DACs are parked before it and Y1 would saturate.
+istep   x1n   x1p   pwl(0 0 {1.25*period} 0 {1.25*period+1n} {step})
 
 rinp    x1p   0     1meg
 cinp    x1p   0     2p
@@ -47,7 +62,8 @@ cinn    x1n   0     2p
 xbias   vdd 0 vrefp vrefn vbp vbp vbn vsn1 vpl1 vcp1 vcm1 vcm2                  bias
 xcore   vdd 0 vrefp vrefn c1p c1n z1p z1n c2p c2n
 +       pre preb fb1s fb1c fb2s fb2c vsn1 vpl1                                  seam_core
-xint1   vdd 0 x1p x1n z1p z1n x2p x2n vbp vbn vcp1 vcm1 cmg1 cmg1               integrator1
+xint1   vdd 0 x1p x1n z1p z1n x2p x2n vbp vbn vcp1 vcm1 cmg1 cmg1
++       gp1 gp1 gn1 gn1                                                         integrator1
 xint2   vdd 0 x2p x2n compp compn vbp vbn vsn1 vpl1 vcp1 vcm2 cmg2 cmg2         integrator2
 xcomp   vdd 0 compp compn ckc rst_n qcomp qbcomp                                comparator
 xphase  vdd 0 clk rst_n q qb pre preb fb1s fb1c fb2s fb2c ckc dout              phase_gates

@@ -10,7 +10,8 @@
 vbench  vbench 0    {vdd}
 vclk    clk0  0     pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 xclk    clk   clk0  vbench 0 sg13g2_buf_4
-vrst    rst0  0     pwl(0 0 {2*period} 0 {2*period+100p} {vdd})
+* RST_N rises in the high phase, clear of the CLK edge that releases the DACs
+vrst    rst0  0     pwl(0 0 {1.25*period} 0 {1.25*period+100p} {vdd})
 xrst    rst_n rst0  vbench 0 sg13g2_buf_1
 
 iin     inn   inp   dc 0

@@ -28,8 +28,15 @@ ic1     0     g2    dc 0 ac 0
 vc2     g3    o3    dc 0 ac 0
 ic2     0     g3    dc 0 ac 0
 
+* The booster loops are broken on both legs at once, in phase for the common
+* mode and in antiphase for the differential mode.
+vbp     gp    bop   dc 0 ac 0
+ibp     0     gp    dc 0 ac 0
+vbn     gn    bon   dc 0 ac 0 0
+ibn     0     gn    dc 0 ac 0 0
+
 xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout o1 g1 o2 g2 o3 g3
-+       x2p x2n x2p x2n compp compn compp compn  seam_open
++       x2p x2n x2p x2n compp compn compp compn bop gp bon gn  seam_open
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 .control
@@ -83,5 +90,52 @@ meas ac int2_cmfb_ugf_hz when loop_db=0 fall=1
 meas ac int2_cmfb_phase find loop_deg at=$&int2_cmfb_ugf_hz
 let int2_cmfb_pm_deg = 180 + int2_cmfb_phase
 print int2_cmfb_pm_deg
+alter @ic2[acmag] = 0
+
+* integrator 1 boosters, differential mode
+alter @vbn[acphase] = 180
+alter @ibn[acphase] = 180
+alter @vbp[acmag] = 1
+alter @vbn[acmag] = 1
+ac dec 20 1e3 3g
+let vo = -v(bop) / v(gp)
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 1
+alter @ibn[acmag] = 1
+ac dec 20 1e3 3g
+let io = i(vbp) / (1 - i(vbp))
+let loop = (ac7.vo * io - 1) / (ac7.vo + io + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac booster_dm_ugf_hz when loop_db=0 fall=1
+meas ac booster_dm_phase find loop_deg at=$&booster_dm_ugf_hz
+let booster_dm_pm_deg = 180 + booster_dm_phase
+print booster_dm_pm_deg
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
+
+* integrator 1 boosters, common mode
+alter @vbn[acphase] = 0
+alter @ibn[acphase] = 0
+alter @vbp[acmag] = 1
+alter @vbn[acmag] = 1
+ac dec 20 1e3 3g
+let vo = -v(bop) / v(gp)
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 1
+alter @ibn[acmag] = 1
+ac dec 20 1e3 3g
+let io = i(vbp) / (1 - i(vbp))
+let loop = (ac9.vo * io - 1) / (ac9.vo + io + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac booster_cm_ugf_hz when loop_db=0 fall=1
+meas ac booster_cm_phase find loop_deg at=$&booster_cm_ugf_hz
+let booster_cm_pm_deg = 180 + booster_cm_phase
+print booster_cm_pm_deg
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
 .endc
 .end

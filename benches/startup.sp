@@ -28,18 +28,20 @@ xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 .control
-save @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids] v(vdd)
+* The sink current is read as the voltage on its rppd pair, a net that the
+* extracted core keeps, so both runs compare the same resistor.
+save v(xdut.xseam.xcore.sn1p) v(vdd)
 tran 20n 30u
-let source = @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+let source = v(xdut.xseam.xcore.sn1p)
 meas tran ramped avg source from=28u to=30u
 let error = abs(source / ramped - 1)
 meas tran last_out when error=0.05 cross=last
 
 alterparam on_state = 1
 reset
-save @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+save v(xdut.xseam.xcore.sn1p)
 tran 20n 30u
-let source = @n.xdut.xseam.xcore.xmn1p.nsg13_lv_nmos[ids]
+let source = v(xdut.xseam.xcore.sn1p)
 meas tran on avg source from=28u to=30u
 
 let bias_ratio = tran1.ramped / on
@@ -47,7 +49,7 @@ let settle_us = (tran1.last_out - 10e-6) * 1e6
 if settle_us < 0
   let settle_us = 0
 end
-let source_ua = on * 1e6
-print bias_ratio settle_us source_ua
+let source_mv = on * 1e3
+print bias_ratio settle_us source_mv
 .endc
 .end

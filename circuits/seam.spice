@@ -11,15 +11,17 @@
 * ----------------------------------------------------------------------------
 
 * RAO/VBP closes the bias reference loop, CMO1/CMG1 and CMO2/CMG2 the two
-* CMFB loops. O1P/O1N into X2P/X2N and O2P/O2N into COMPP/COMPN join the
+* CMFB loops, BOP/GP and BON/GN the integrator 1 boosters. O1P/O1N into X2P/X2N and O2P/O2N into COMPP/COMPN join the
 * stages. The stability and integrator testbenches drive these pairs apart.
 .subckt seam_open VDD VSS INP INN CLK RST_N VREFP VREFN DOUT
 + RAO VBP CMO1 CMG1 CMO2 CMG2 O1P O1N X2P X2N O2P O2N COMPP COMPN
++ BOP GP BON GN
 
 xbias        VDD VSS VREFP VREFN RAO VBP VBN VSN1 VPL1 VCP1 VCM1 VCM2       bias
 xcore        VDD VSS VREFP VREFN INP INN Z1P Z1N X2P X2N
 +            PRE PREB FB1S FB1C FB2S FB2C VSN1 VPL1                          seam_core
-xint1        VDD VSS INP INN Z1P Z1N O1P O1N VBP VBN VCP1 VCM1 CMO1 CMG1    integrator1
+xint1        VDD VSS INP INN Z1P Z1N O1P O1N VBP VBN VCP1 VCM1 CMO1 CMG1
++            BOP GP BON GN                                                   integrator1
 xint2        VDD VSS X2P X2N O2P O2N VBP VBN VSN1 VPL1 VCP1 VCM2
 +            CMO2 CMG2                                                       integrator2
 xcomparator  VDD VSS COMPP COMPN CKC RST_N Q QB                              comparator
@@ -68,5 +70,5 @@ cw33 O2N   VSS 20f
 
 .subckt seam VDD VSS INP INN CLK RST_N VREFP VREFN DOUT
 xseam  VDD VSS INP INN CLK RST_N VREFP VREFN DOUT VBP VBP CMG1 CMG1 CMG2 CMG2
-+      X2P X2N X2P X2N COMPP COMPN COMPP COMPN                               seam_open
++      X2P X2N X2P X2N COMPP COMPN COMPP COMPN GP GP GN GN                   seam_open
 .ends seam

@@ -28,8 +28,14 @@ part that falls inside the baseline window, differ between the two signs.
 Fix
 ===
 
-Not fixed yet. Interpolating the baseline between the precharge windows
-before and after each pulse left the figure at about 10%. The bench must
-integrate whole periods against a run with the DACs parked, in the same
-sample, before the figure means anything. The row is an extracted row and
-stays in ``signoff/pending``.
+The bench now integrates the ammeter current over whole periods, from one
+CLK falling edge to the next, so each window holds one pulse and the X1
+recovery after it, and subtracts the same windows of a second run of the
+same sample with RST_N held low, which parks the DACs. The decisions run
+0, 1, 1, 0, so it prints the charge of each sign after each previous
+decision, and a DC sweep first centres Y1 against the sample's offset,
+because the forced decisions leave no loop to do it. On a scratch copy,
+1 mV in series with X1P moved the figure by -0.240% against -0.25%
+predicted (2 dV over 0.8 V), with the predicted sign. With 30 samples at tt
+the schematic gave -0.12% to +0.11% at 3 sigma, where the old bench gave
+about 10%.

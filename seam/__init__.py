@@ -7,7 +7,8 @@ from seam.waveform import read_wrdata, read_bits, sample_bits, window_charge
 from seam.decimate import (ones_density, sinc2_kernel, sinc2_decimate,
                            dc_decode, largest_error)
 from seam.spectrum import Tone, blackman_harris, power_spectrum, sndr
-from seam.bitstream import output_bits, polarity_errors, saturation_margin
+from seam.bitstream import (output_bits, polarity_errors, saturation_margin,
+                            smallest_margin, pulse_excursion)
 
 __all__ = [
     "MeasurementError",
@@ -16,4 +17,5 @@ __all__ = [
     "largest_error",
     "Tone", "blackman_harris", "power_spectrum", "sndr",
     "output_bits", "polarity_errors", "saturation_margin",
+    "smallest_margin", "pulse_excursion",
 ]

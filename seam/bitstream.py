@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bitstream.py    modulator output bits, DAC polarity and stack margin
+# bitstream.py    output bits, DAC polarity, stack margin, X excursion
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -39,3 +39,30 @@ def saturation_margin(vds, vdsat):
     if vds.shape != vdsat.shape or vds.size == 0:
         raise MeasurementError(f"cannot compare {vds.size} V_ds samples with {vdsat.size} V_dsat samples")
     return float(np.min(np.abs(vds) - np.abs(vdsat)))
+
+
+def smallest_margin(margins):
+    """Name and value of the smallest entry of a {device: margin} mapping."""
+    if not margins:
+        raise MeasurementError("no stack device to compare")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def pulse_excursion(time, x, period, first, count):
+    """Largest |x - rest| while the DAC pulses, over periods first .. first + count - 1.
+
+    The rest level of period k is x where CLK falls, (k + 1/2) T, just before
+    the feedback phase. The pulse window runs from there to (k + 1) T.
+    """
+    time, x = np.asarray(time, dtype=float), np.asarray(x, dtype=float)
+    starts = (np.arange(first, first + count) + 0.5) * period
+    if time.size == 0 or time[0] > starts[0] or time[-1] < starts[-1] + period / 2:
+        raise MeasurementError(
+            f"waveform does not cover periods {first} to {first + count - 1}")
+    rest = np.interp(starts, time, x)
+    period_of = np.floor(time / period).astype(int) - first
+    low_half = np.mod(time, period) >= period / 2
+    in_pulse = low_half & (period_of >= 0) & (period_of < count)
+    deviation = np.abs(x[in_pulse] - rest[period_of[in_pulse]])
+    return float(np.max(deviation))

@@ -103,3 +103,55 @@ def test_margin_is_the_smallest_in_either_order_and_sign(vds, vdsat, margin):
 def test_margin_needs_matching_samples():
     with pytest.raises(seam.MeasurementError):
         seam.saturation_margin([0.3, 0.2], [0.1])
+
+
+@pytest.mark.parametrize("margins, name, value", [
+    ({"xint1.xmcp": 0.040, "xcore.xmn1p": 0.015}, "xcore.xmn1p", 0.015),
+    ({"xcore.xmn1p": 0.015, "xint1.xmcp": 0.040}, "xcore.xmn1p", 0.015),
+    ({"xint1.xmcp": -0.020, "xcore.xmn1p": 0.015}, "xint1.xmcp", -0.020),
+])
+def test_smallest_margin_names_its_device_in_either_order(margins, name, value):
+    assert seam.smallest_margin(margins) == (name, value)
+
+
+def test_smallest_margin_of_nothing_fails():
+    with pytest.raises(seam.MeasurementError):
+        seam.smallest_margin({})
+
+
+# ----------------------------------------------------------------------------
+# X excursion during a pulse
+# ----------------------------------------------------------------------------
+
+def bumps(heights, start, rest=0.34):
+    """X resting at `rest`, with a triangular bump of heights[k] in the low half of period start + k."""
+    time = np.arange(0, (start + len(heights) + 2) * PERIOD, PERIOD / 200)
+    x = np.full(time.size, rest)
+    for k, height in enumerate(heights):
+        middle = (start + k + 0.75) * PERIOD
+        x += height * np.clip(1 - np.abs(time - middle) / (PERIOD / 8), 0, None)
+    return time, x
+
+
+def test_excursion_reads_the_largest_bump_either_sign():
+    time, x = bumps([0.010, -0.025, 0.018], 4)
+    assert seam.pulse_excursion(time, x, PERIOD, 4, 3) == pytest.approx(0.025, rel=0.02)
+
+
+def test_excursion_is_taken_from_the_rest_level_not_zero():
+    time, x = bumps([0.010, 0.020], 4, rest=0.50)
+    assert seam.pulse_excursion(time, x, PERIOD, 4, 2) == pytest.approx(0.020, rel=0.02)
+
+
+def test_excursion_ignores_the_precharge_half():
+    time, x = bumps([0.010, 0.010], 4)
+    spike = (time > 5.2 * PERIOD) & (time < 5.3 * PERIOD)
+    x[spike] += 0.1
+    assert seam.pulse_excursion(time, x, PERIOD, 4, 2) == pytest.approx(0.010, rel=0.02)
+
+
+def test_excursion_of_a_truncated_run_fails():
+    time, x = bumps([0.010, 0.020, 0.030], 4)
+    keep = time < 6 * PERIOD
+    with pytest.raises(seam.MeasurementError):
+        seam.pulse_excursion(time[keep], x[keep], PERIOD, 4, 3)

@@ -1,0 +1,34 @@
+.. ---------------------------------------------------------------------------
+.. failure_conversion_start.rst    conversion run that started saturated
+.. ---------------------------------------------------------------------------
+
+====================================================
+Design note: conversion testbench starting saturated
+====================================================
+
+Symptom
+=======
+
+After the new input stage, the conversion testbench at tt printed a Y1
+swing of 233 mV a leg, a stack margin of -446 mV at the input cascode
+xint1.xmcp and a smallest cascode current of 1.4 uA, while every short
+testbench showed the stack saturated with +-35 mV of Y1.
+
+Cause
+=====
+
+The testbench applied the DC input from time zero, while RST_N parked the
+DACs for two periods. The operating point therefore held integrator 1 fully
+saturated (Y1P at 1.0 V, Y1N at 0.2 V, X1N pulled down to 0.19 V), and the
+loop needed about 60 periods to remove that state, at half a full-scale
+charge a period. The testbench starts its figures after 26 periods. With
+the integrator gain now 53 dB to 63 dB, the saturated state is deeper than
+before, and the old first cut hid the same effect in a shorter recovery.
+
+Fix
+===
+
+The input current steps on in 1 ns as RST_N is released, so integrator 1
+starts from its reset state. Recovery from a saturated start is a property
+of the modulator and belongs to the overload record of the model, which
+runs long enough to see it.
