@@ -31,7 +31,7 @@ XMLBN  BON   VBP   VDD   VDD   sg13_lv_pmos  w=24u   l=6u    ng=4   as=6.36p  ad
 XMBP   BOP   X1P   VSB   VSS   sg13_lv_nmos  w=240u  l=5u    ng=60  as=46.8p  ad=45.6p  ps=271.4u pd=262.8u  ; 1200 um2, sets X1P - X1N to 0.16 mV sigma
 XMBN   BON   X1N   VSB   VSS   sg13_lv_nmos  w=240u  l=5u    ng=60  as=46.8p  ad=45.6p  ps=271.4u pd=262.8u  ; matched to XMBP
 XCGG   GP    GN                cap_cmim      w=45u   l=45u                                               ; 3 pF, holds the gates like a shared gate
-XCXX   X1P   X1N               cap_cmim      w=70u   l=70u                                               ; 7.3 pF, holds the charge of a DAC1 pulse
+XCXX   X1P   X1N               cap_cmim      w=90u   l=90u                                               ; 12.2 pF, holds the charge of a DAC1 pulse, rppd share 85% at ff_hot
 XMCP   Y1P   GP    X1P   VSS   sg13_lv_nmos  w=480u  l=1u    ng=120 as=92.4p  ad=91.2p  ps=534.2u pd=525.6u  ; near weak inversion, V_dsat 0.14 V at ss_hot
 XMCN   Y1N   GN    X1N   VSS   sg13_lv_nmos  w=480u  l=1u    ng=120 as=92.4p  ad=91.2p  ps=534.2u pd=525.6u  ; matched to XMCP
 

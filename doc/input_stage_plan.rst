@@ -29,9 +29,11 @@ The second version keeps the regulated cascode and changes what sets X.
   0.370 V over the four corners, a little above XT because the tail falls
   slightly short at ss_cold and the replica then runs below 10 uA.
 - A 3 pF cap_cmim between GP and GN holds the cascode gates for
-  differential signals, as a shared gate would, and a 7.3 pF cap_cmim
+  differential signals, as a shared gate would, and a 12.2 pF cap_cmim
   between X1P and X1N holds the differential charge of a DAC1 pulse
-  (14.7 pF a leg for differential signals). VSB carries 3.8 pF to ground,
+  (24.3 pF a leg for differential signals). It was 7.3 pF in the scratch
+  runs below, and grew when the drawn core read an rppd share of 83.9% at
+  ff_hot. VSB carries 3.8 pF to ground,
   so it stays still while the boosters step.
 - C1 is doubled to 19 pF a leg (5 pF across the legs, 9 pF to VSS each)
   and the output transconductor's degeneration is halved, so gm_out is
