@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -187,12 +188,16 @@ def main():
         raise seam.MeasurementError(f"full scale of {scale:.3e} A is outside any working range")
     print(f"full_scale_ua = {scale * 1e6:.4f}", flush=True)
 
+    # The inputs are independent runs of one thread each, so they run side
+    # by side and each decoded value is printed as its run ends.
     labels = {-0.5: "minus_half", 0.0: "zero", 0.5: "plus_half"}
-    results = []
-    for index, fraction in enumerate(INPUTS):
-        result = convert(index, fraction * scale)
-        results.append(result)
-        print(f"decoded_{labels[fraction]} = {result['decoded']:.5f}", flush=True)
+    results = [None] * len(INPUTS)
+    with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
+        runs = {pool.submit(convert, index, fraction * scale): index for index, fraction in enumerate(INPUTS)}
+        for run in as_completed(runs):
+            index = runs[run]
+            results[index] = run.result()
+            print(f"decoded_{labels[INPUTS[index]]} = {results[index]['decoded']:.5f}", flush=True)
 
     error, worst = seam.largest_error([result["decoded"] for result in results], INPUTS)
     high = results[INPUTS.index(0.5)]

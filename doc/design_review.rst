@@ -11,11 +11,14 @@ SEAM design review findings
 
 The plan was reviewed before any circuit was drawn, by reading and by
 arithmetic on ideal loop equations. A second reading of the plan and the
-specification added case S1. The table below keeps each failing case, its
-severity, the fix or the reason for none, and the testbench or run that now
-covers it. The figures quoted come from run CI-8ba63eb (``bash .ci/run``
-in a fresh clone of commit 8ba63eb, whose tables are in the README), and
-every one of them is schematic.
+specification added case S1, and a second round on the plan's sections on
+the measured first cut and the drawn core added R14 and R15. The table
+below keeps each failing case, its severity, the fix or the reason for
+none, and the testbench or run that now covers it. Unless a row says
+otherwise, its figures come from run CI-2b1fee0 (``bash .ci/run`` in a
+fresh clone of commit 2b1fee0, whose tables are in the README), in which
+every modulator testbench simulates the extracted seam_core with the other
+blocks as schematics.
 
 .. list-table::
    :header-rows: 1

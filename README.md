@@ -7,13 +7,15 @@ SEAM is a current-input, second-order continuous-time sigma-delta modulator for 
              |
              v          x1/4 (current)                 i2
  DAC1 --> [ INTEGRATOR 1 ] -----------> [ INTEGRATOR 2 ] ----> [ COMPARATOR ] --> Q/QB
- 100 uA pk   regulated cascodes   DAC2 -->  regulated cascodes    preamp, latch,      |
-   ^         9.5 pF a leg         40 uA pk  6.5 pF a leg          C2MOS latches       |
-   |                                ^                                                 v
+ 100 uA pk   boosted cascodes     DAC2 -->  regulated cascodes    preamp, latch,      |
+   ^         X1 held at XT        40 uA pk  6.5 pF a leg          C2MOS latches       |
+   |         19 pF a leg            ^                                                 v
    +--------------------------------+---------- [ PHASE GATES ] <--- CLK, RST_N   DOUT (flip-flop
         PRE while CLK high, FB while CLK low, steered by Q and QB                 on CLK falling)
- BIAS: VREFP - VREFN forced across an 80 k rppd replica, 10 uA units to every block, start-up
+ BIAS: 0.65 (VREFP - VREFN) forced across a 52 k rppd replica, 10 uA units to every block, start-up
 ```
+
+The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 um2 each) share a source node that a replica follower holds one booster V_gs below XT, a 10 uA into 33 k reference, so X1 rests near 0.36 V at every corner and X1P - X1N is set by the boosters' matching alone. A 12.2 pF capacitor across X1 and a 3 pF capacitor across the cascode gates hold the charge of a DAC1 pulse. The drawn core (`layout/seam_core.py`) holds both DACs and the integrator 1 sources in common centroid.
 
 ## 1 Results
 
@@ -69,9 +71,19 @@ The wall time of each sign-off run in CI-8ba63eb is given below, from `make time
 
 ## 2 Use
 
-`make` converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints the decoded values (about 12 minutes of one core). `make test` runs the measurement tests and then the whole sign-off, `signoff run signoff/seam.toml`. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
+`make` installs the Python packages of `requirements.txt` on first use, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints each decoded value as its run ends (about 15 minutes). `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
-The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`.
+Other targets, which CI does not run:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/seam_core.gds` |
+| `make extracted` | extracts it with Magic through signoff and merges parallel fingers (`tools/merge_fingers.py`) |
+| `make crossings` | runs the short testbenches at the corners between the locked ones and writes `doc/crossings.md` |
+| `make mismatch300` | runs dac1 and offset at tt with 300 mismatch samples into `build/mismatch300.txt` |
+| `make times` | prints the wall time of every run of the last sign-off |
+
+The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) checks that the tools are installed and runs `make test`.
 
 ## 3 Repository
 
@@ -83,6 +95,7 @@ The project is laid out as follows.
 | benches/ | ngspice testbenches and the command testbench `conversion.py` |
 | seam/ | Python measurement code: readers, sinc2 decode, charge, spectrum |
 | tests/ | pytest tests, the project's own cases in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | `seam.toml`, the locked `seam.limits.toml` and the list of open items, `pending` |
-| doc/ | design review table and design notes |
-| tools/ | `bench_times.py`, the run times of the last sign-off |
+| layout/ | `seam_core.py`, the klayout.db script that draws the core, and `plot_core.py`, which writes `doc/seam_core.png` |
+| signoff/ | `seam.toml` and `seam_core.toml` with their locked limits, and the list of open items, `pending` |
+| doc/ | design review table, the integrator 1 input stage plan, the crossings table, design notes and the core's picture |
+| tools/ | bench times of the last sign-off, the finger merge, the extraction and crossings configurations |
