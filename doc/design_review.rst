@@ -33,116 +33,321 @@ blocks as schematics.
      - Integrator 1 swings up to 137 mV a leg at -6 dBFS on 6.25 pF, against
        a stack budgeted for +-0.1 V.
      - high
-     - 9.5 pF a leg (2.5 pF across the legs and 4.5 pF to VSS), so a state
-       of 2.8 full-scale charges stays within +-0.1 V.
-     - Bench ``conversion`` prints ``y1_swing_mv`` (largest Y1 excursion a
-       leg) at every corner: 93 mV to 143 mV, so ff_hot exceeds the
-       +-0.1 V budget and the case stays open. The model's state extremes
-       come with the model.
+     - 19 pF a leg (5 pF across the legs, 9 pF to VSS each) with gm_out
+       doubled to 144 uS, so the state of the loop swings Y1 by about +-50
+       mV.
+     - Bench conversion prints y1_swing_mv: 46.7 mV to 50.8 mV a leg over the
+       corners, with every stack device saturated (R2). The model's state
+       extremes come with the model.
    * - R2
      - Saturation voltages at 105 C need 1.27 V to 1.34 V of stack at 1.08 V.
      - high
-     - Corner ss_hot in the locked corners. Stack re-budgeted on simulated
-       saturation voltages (see the design note on the integrator stack).
-     - Every row at ss_hot. Bench ``conversion`` prints ``stack_margin_mv``
-       (smallest V_ds - V_dsat over the integrator 1 stack) at every corner:
-       -72 mV to -95 mV, so a stack device leaves saturation for part of the
-       run and the case stays open.
+     - Corner ss_hot in the locked corners. Wider sinks (480u/5u), loads
+       (960u/4u on 0.08 V), input cascodes (480u/1u) and load cascodes
+       (768u/1u), X1 held at a tracking 0.33 V reference and Y1 at a tracking
+       0.52 V reference (see the input stage plan).
+     - Bench conversion prints stack_margin_mv and its device over the
+       integrator 1 stack and boosters: +20.3 mV (ss_hot, xcore.xmp1n) to
+       +52.1 mV (tt).
    * - R3
      - Switch and input resistance take the DAC RC to 1.5 to 1.8 T/10 at
        ss_hot, and the width sensitivity past 0.15%.
      - high
-     - Regulated input cascodes hold X. The output switches are 36 um
-       (DAC1) and 12 um (DAC2), because the top-plate switch has its source
-       at X and little overdrive at ss_cold (see the design note on the DAC
-       switch).
-     - Bench ``dac1`` prints ``rppd_share_pct`` at the pulse peak: 73.5% at
-       tt (mean of 30 samples), under the 85% target, so the case stays
-       open. Rows ``width_dac1`` and ``width_dac2`` hold at every corner on
-       the schematic (worst 0.120%, ss_hot).
+     - 36 um and 12 um switches, X1 held by boosted cascodes and a 12.2 pF
+       capacitor across X1 (see the design note on the rppd share).
+     - Bench dac1 prints the rppd share 0.2, 0.5 and 1.5 RC after the switch
+       turns on: at least 89.99% over 30 samples at tt; single runs of the
+       same circuits without mismatch gave 90.96% at ss_cold, 91.45% at
+       ss_hot and 86.8% at ff_hot. Rows width_dac1 and width_dac2 hold at every corner
+       (worst 0.090% and 0.104%).
    * - R4
-     - A single degenerated load and rhigh sense resistors give 21 dB to
-       38 dB of integrator gain.
+     - A single degenerated load and rhigh sense resistors give 21 dB to 38
+       dB of integrator gain.
      - high
      - Cascoded loads above Y. The common mode is sensed at the midpoint of
        the output transconductor's degeneration, which does not load Y.
-     - Bench ``integrator`` prints ``y1_node_mohm``, ``y2_node_mohm`` and
-       both gains at every corner (worst 41.8 dB, integrator 1 at ss_cold).
+     - Bench integrator prints both gains and the node resistance at Y:
+       integrator 1 55.6 dB to 64.7 dB, integrator 2 49.6 dB to 56.6 dB.
    * - R5
      - A self-biased master lets the sources fall below the 100 uA DAC1 peak
        at ss_cold.
      - high
-     - The reference loop forces VREFP - VREFN across an 80 k rppd replica;
-       the sinks are 12 times its 10 uA. The reference loop has its own
-       stability row.
-     - Bench ``conversion`` prints ``cascode_min_ua`` (smallest input
-       cascode current during a DAC1 pulse at +0.5 FS): 52 uA to 63 uA. Row
-       ``bias_stability`` (worst 47.3 deg, ff_hot).
+     - The reference loop forces 0.65 of VREFP - VREFN across a 52 k rppd
+       replica; the sinks are 12 times its 10 uA. The reference PMOS keeps
+       0.46 V of V_ds (see the design note on the bias reference).
+     - Bench conversion prints cascode_min_ua: 76.8 uA to 100.7 uA. Row
+       bias_stability: 68.3 deg to 90.3 deg.
    * - R6
      - Full scale is 9 uA at cap bcs while the transducer gives 10 uA, and a
        second-order 1-bit loop is stable only to about 0.9 FS.
      - medium
      - None within the specification's numbers. The datasheet will give the
        largest stable input at each corner.
-     - Not built yet: the model's overload sweep (listed in
-       ``signoff/pending``).
+     - Not built yet: the model's overload sweep (listed in signoff/pending).
+       Held in reset with an input on, integrator 1 saturates and takes about
+       60 periods to recover (design note on the conversion start).
    * - R7
      - The plan's polarity gave a decode of -0.5 at +0.5 FS.
      - medium
      - Q = 1 when the loop filter output is positive, both DACs then take
        charge out of X+, DOUT = Q, decode 2p - 1.
-     - ``tests/test_decimate.py`` pins the decode sign on a 0.75-density
-       case. Bench ``conversion`` prints ``density_plus_half`` (0.741 at
-       every corner).
+     - tests/test_decimate.py pins the decode sign. Bench conversion prints
+       density_plus_half: 0.748 to 0.751.
    * - R8
      - DOUT valid at CLK rising raced the output latch.
      - medium
      - DOUT is captured inside the IP by a kit flip-flop on CLK falling.
-     - Bench ``conversion`` prints ``polarity_errors``: every captured bit
-       against the DAC1 phase that ran in its period, at every corner (0 at
-       all four). ``tests/test_bitstream.py`` tests that comparison.
+     - Bench conversion prints polarity_errors: 0 at every corner.
    * - R9
-     - sigma(dVx) of 0.25 mV fails the DAC1 mismatch row on 41% of seed
-       sets.
+     - sigma(dVx) of 0.25 mV fails the DAC1 mismatch row on 41% of seed sets.
      - medium
-     - The X level is now set by the booster of the regulated cascode, so
-       its area sets sigma(dVx). Not sized yet.
-     - Row ``dac1_mismatch`` with 30 samples, whose bench is not yet able
-       to resolve the figure (see the design note on the DAC1 bench). The 300-sample
-       comparison is not run yet.
+     - X1P - X1N is set by the two boosters (1200 um2 each) and their loads
+       (144 um2 each), budgeted at 0.176 mV.
+     - Row dac1_mismatch, 30 samples at tt: -0.152% to +0.158%, with X1P -
+       X1N at rest 0.181 mV sigma. The 300-sample dac1 set was not run
+       (section 4).
    * - R10
      - A start-up injector into a dead core passes a floor on the master
        current.
      - medium
      - The start-up figure is the integrator 1 sink current after a slow
        ramp over the same from a run started in the on state.
-     - Bench ``startup`` prints ``bias_ratio`` (1.000 at every corner). The
-       planted fault that breaks the core's feedback is not built yet.
+     - Bench startup prints bias_ratio (1.000 at every corner). Planted fault
+       bias_core_feedback_broken (XMK3 drawn as a copy of XMK4) takes it to
+       0.944 at tt and 0.841 at ss_hot, but the ss_cold on-state operating
+       point fails under it, so signoff counts no catch (CI-154e334). The
+       fault stays in and is listed in signoff/pending; the bench should
+       also read the core's own current.
    * - R11
      - Offset scales with source current over full scale, 8.3% with a PTAT
        master.
      - medium
-     - Tracking bias (R5), sources sized for 0.15% each.
-     - Rows ``offset`` and ``offset_stretch`` with 30 samples at every
-       corner: 7.5% at ff_hot meets the 8% row and misses the 4% stretch
-       row.
+     - Tracking bias (R5). Sinks on 547 um2 of rppd and 2400 um2 of gate,
+       loads on 438 um2 of rppd, CMFB sources on 50 um2 of rppd and 160 um2
+       of gate, from 40-instance mismatch runs of each source.
+     - Rows offset and offset_stretch, 30 samples a corner, with the DAC1
+       term of the same sample's X1 offset: at most 2.39% FS (ff_hot), so the
+       4% stretch row is met.
    * - R12
      - A configuration of kind models runs no DRC, LVS or extraction.
      - medium
-     - The drawn core gets its own configuration of kind analog.
-     - Not built yet (listed in ``signoff/pending``).
+     - signoff/seam_core.toml, kind analog, with the locked row on the core
+       alone and a planted layout fault.
+     - That configuration in CI: DRC and LVS pass, core_pulse_width 0.103%
+       worst (ss_hot), fault core_dac1_switch_crossed caught by LVS.
    * - R13
      - A clocked start-up deck and fault reruns of the conversion bench
        overrun the CI budget.
      - medium
-     - The start-up deck stops CLK, conversion uses 350 periods an input,
-       and the planted fault aims at a short bench.
-     - The README's table of bench times from CI-8ba63eb (74 core-minutes,
-       15 minutes on 8 cores).
+     - The start-up deck stops CLK, conversion uses 350 periods an input and
+       runs its inputs side by side, faults aim at short benches, and the
+       extracted core's fingers are merged.
+     - The README's table of bench times: 118.7 core-minutes, and 1220 s
+       for the whole of CI, in CI-154e334.
+   * - R14
+     - The 0.20 mV budget for dVx went to the input cascodes, but whatever
+       regulates X1 sets its level; an 8 um2 booster gives about 2 mV.
+     - high
+     - The boosters carry the matching area (1200 um2 each) and share a
+       source node held by a replica follower, so X1 rests at a tracking
+       reference (see the input stage plan).
+     - Bench dac1 prints x1_offset_mv: 0.181 mV sigma over 30 samples at tt.
+       Row dac1_mismatch as in R9.
+   * - R15
+     - Cascode gm alone cannot hold X1, and charge held at X adds a second
+       pole to the DAC discharge.
+     - medium
+     - Boosted cascodes with 12.2 pF across X1 and 3 pF across the cascode
+       gates. The second pole is measured, not budgeted by hand.
+     - Bench conversion prints x1_excursion_mv: 9.9 mV to 14.3 mV. Rows
+       width_dac1 and width_dac2 on the extracted core as in R3.
    * - S1
      - The integrator gain bench parks the DACs, which in operation load X
        like 1/(f C): 80 k (DAC1) and 200 k (DAC2) across the legs at tt.
      - medium
-     - The gain bench puts those resistances across X1 and X2. The
-       regulated cascodes keep X low enough that Y barely sees them.
-     - Bench ``integrator`` with ``rdac1`` and ``rdac2`` at every corner.
+     - The gain bench puts those resistances across X1 and X2.
+     - Bench integrator with rdac1 and rdac2 at every corner.
+
+2 Repairs of the first cut
+==========================
+
+A review of the first cut, from the netlists, the waveforms of a
+clean-clone run and two probe runs, asked for the repairs below. Their
+figures come from the same run as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - X1 rose 48 mV and fell 31 mV in a DAC1 pulse; the input cascode left
+       saturation; the booster's 8 um2 set dVx at 2.95 mV sigma.
+     - high
+     - New input stage (doc/input_stage_plan.rst), reviewed as I1 to I7
+       before it was built.
+     - Bench conversion: x1_excursion_mv at most 14.3 mV, stack_margin_mv at
+       least +20.3 mV with its device. Bench dac1: x1_offset_mv 0.181 mV
+       sigma.
+   * - C2
+     - The rppd share was read at the junction-charge spike of the current
+       peak.
+     - medium
+     - Read 0.2, 0.5 and 1.5 RC after the switch gate crosses VDD/2; X1
+       capacitor raised to 12.2 pF for ff_hot.
+     - As R3.
+   * - C3
+     - The DAC1 mismatch bench measured itself (about 10% at 3 sigma).
+     - high
+     - Whole periods against a parked run of the same sample, four sign and
+       history cases, Y1 centred by a DC trim (design note on the DAC1
+       bench).
+     - Row dac1_mismatch: -0.152% to +0.158%. Known answer on a scratch copy:
+       1 mV in series with X1P read -0.240% against -0.25%.
+   * - C4
+     - Decoded means 1% to 2% short of their inputs.
+     - high
+     - Full scale taken at DC from ones densities of 3/4 and 1/4 (design note
+       on the gain error).
+     - Row conversion: 0.122% to 0.159% FS.
+   * - C5
+     - Offset 7.50% FS at ff_hot, the stretch row missed.
+     - medium
+     - Sources resized as in R11.
+     - As R11: 2.39% FS worst.
+   * - C6
+     - Bias loop 47.3 deg at ff_hot and integrator 1 41.8 dB at ss_cold.
+     - medium
+     - Bias reference reworked and compensated (design note on the bias
+       reference); integrator 1 stack as in R2.
+     - Every phase margin at least 60.5 deg and every gain at least 49.6 dB
+       at the locked corners, so each binding row holds more than 20% margin.
+   * - C7
+     - t_no and FB delay measured before the 36 um switches; runt FB pulse at
+       reset release.
+     - medium
+     - Reset released through a kit flip-flop on CLK rising; a kit buffer in
+       the handshake holds t_no over 0.3 ns at ff, 1.32 V, -40 C (design note
+       on the reset runt).
+     - Bench phase_timing (not a row): t_no 0.332 ns to 0.863 ns over the
+       locked corners, 0.308 ns at ff, 1.32 V, -40 C, runt 0.
+   * - C8
+     - Comparator kickback of about 74 mV at ff_hot.
+     - low
+     - None needed: its differential part is at most 10.8 mV and leaves at
+       most 12 uV on Y2 within a period, which decays before the next
+       decision.
+     - Scratch comparison of the whole modulator with and without the
+       kickback path at tt and ff_hot (identical decisions in 26 of 26
+       periods at tt).
+   * - C9
+     - R10 had no planted fault.
+     - medium
+     - Fault bias_core_feedback_broken on the startup bench.
+     - Not caught yet, as R10 says.
+   * - C10
+     - make needed a set-up by hand and printed nothing for 12 minutes.
+     - low
+     - make installs requirements.txt once and follows the conversion
+       command's log, printing each decoded value as its input ends.
+     - signoff writes the command's output to its log as it runs (seen at
+       tt); the make targets themselves were not run end to end.
+
+3 Review of the second input stage
+==================================
+
+The first version of the new input stage was written as a plan and read
+by one reviewer with the specification and the plan, by hand arithmetic and
+short simulations on a scratch copy, before it was built. The findings and
+what was done about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - I1
+     - The replica (flipped voltage follower) loop and the booster common-
+       mode loop had no phase margin at tt and oscillated at 13.4 MHz after a
+       4 uA step.
+     - high
+     - Replica turned into a source follower with a fixed tail, so the loop
+       is gone (design note on the booster loops).
+     - Bench stability: booster common mode 85.3 deg to 90.8 deg.
+   * - I2
+     - Bias reference loop 39.1 deg at ff_hot; its tail in triode at ss_hot.
+     - high
+     - Divider tap 0.65, 5.4 pF Miller capacitor and 18 k nulling resistor.
+     - Row bias_stability: 68.3 deg to 90.3 deg.
+   * - I3
+     - The conversion bench read its own start-up transient (stack margin
+       -314 mV).
+     - medium
+     - Input steps on as reset ends (design note on the conversion start).
+     - Bench conversion figures as in R1 and R2.
+   * - I4
+     - ff_hot headroom tighter than the plan's ss_hot table: sink 9 mV.
+     - medium
+     - Replica follower holds X1 at 0.357 V to 0.370 V instead of 0.326 V at
+       ff_hot.
+     - Bench conversion: 32.9 mV at ff_hot (xcore.xmp1p).
+   * - I5
+     - DAC1 charge depends on the decision history by about 0.6%.
+     - medium
+     - Full scale at DC from density runs; the dependence is printed for the
+       model.
+     - Bench dac1 prints intersymbol_pct (0.99% at tt).
+   * - I6
+     - The rppd share falls to 76% at 2 RC at ff_hot.
+     - low
+     - Share read at 0.2, 0.5 and 1.5 RC as the plan asks; X1 capacitor 12.2
+       pF.
+     - As R3.
+   * - I7
+     - Stale comments, missing reasons, CMFB sources not resized, wrong
+       junction areas in the scratch copy.
+     - low
+     - The project's files were written with a reason for every device and
+       the resized CMFB sources.
+     - Reading of circuits/integrator1.spice and bias.spice.
+
+4 Mismatch with 300 samples
+===========================
+
+``make mismatch300`` runs the dac1 and offset testbenches at tt with 300
+mismatch samples. The figures below set them beside the 30-sample figures
+of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 30 samples (CI-2b1fee0)
+     - 300 samples
+   * - offset, 3 sigma (% FS)
+     - -2.04 / +2.02
+     - -2.18 / +2.21 (`signoff sim`, same circuits as CI-154e334)
+   * - dac1_mismatch, 3 sigma (%)
+     - -0.152 / +0.158
+     - not run: at about 1.5 core-minutes a sample, 300 samples take 5 to 10
+       core-hours on this machine, beyond one session. It stays open.
+
+5 Crossings
+===========
+
+``make crossings`` runs the short testbenches of every block (integrator,
+stability, startup, pulse_width, dac1 and phase_timing) at the corners
+between the locked ones and writes doc/crossings.md. Every row was met at
+every crossing. phase_timing, which feeds no row, gave t_no of 0.296 ns
+at ff, 1.32 V, -40 C, under the plan's 0.3 ns, so a kit buffer was added to
+the phase gates' handshake, after which that crossing gave 0.308 ns. The
+table names the state it was made from, before that buffer and before the
+12.2 pF X1 capacitor; it was not run again.

@@ -19,55 +19,62 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level schematic simulation in ngspice 45 with junction areas and estimated wire loads. Nothing is extracted yet, and the model rows wait for the behavioural model. The figures come from run CI-8ba63eb: `bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 8ba63eb, on 2026-12-21 (8 cores, 900 s in all). Its verdict was SIGNOFF OPEN: every missed row is in `signoff/pending`.
+Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-2b1fee0: `bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 2b1fee0, on 2026-12-22 (8 cores, 1833 s in all). Its rows are the figures given here. That run ended SIGNOFF FAIL on two faults of the sign-off's own setup, not of a row: goals on a testbench that no row runs, and a fault patch that no longer applied. Commit 154e334 mended both and changes no circuit. Its own clean-clone run, CI-154e334 (1220 s, with the conversion inputs side by side), met or listed every row as CI-2b1fee0 did and ended SIGNOFF FAIL on one planted fault, bias_core_feedback_broken, which is not caught because the ss_cold operating point fails under it. That fault is now listed in `signoff/pending`. The model rows wait for the behavioural model and stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Offset, 3 sigma of 30 samples (% FS) | within +-8 | -5.93 / +5.76 | -5.34 / +5.17 | -4.96 / +4.84 | -7.50 / +7.30 | schematic | met |
-| Offset, stretch (% FS) | within +-4 | as above | | | | schematic | missed (stretch) |
-| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -5.37 / +9.95 | | | | schematic, bench-limited | open, see pending |
-| DAC1 charge change per 1% width (%) | at most 0.15 | 0.012 | 0.103 | 0.120 | 0.006 | schematic | met on schematic, extracted pending |
-| DAC2 charge change per 1% width (%) | at most 0.15 | 0.028 | 0.102 | 0.082 | 0.002 | schematic | met on schematic, extracted pending |
-| Integrator 1 DC gain (dB) | at least 40 | 51.4 | 41.8 | 43.6 | 45.3 | schematic | met |
-| Integrator 2 DC gain (dB) | at least 40 | 55.9 | 46.8 | 47.2 | 47.6 | schematic | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.936 | | | | schematic | met |
-| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.52 | 0.65 | 0.52 | 1.04 | schematic, whole modulator | met |
-| CMFB 1 phase margin (deg) | at least 45 | 64.1 | 68.6 | 72.3 | 64.6 | schematic | met |
-| CMFB 2 phase margin (deg) | at least 45 | 63.3 | 67.9 | 71.0 | 62.1 | schematic | met |
-| Bias loop phase margin (deg) | at least 45 | 59.5 | 71.6 | 63.4 | 47.3 | schematic | met |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 0.9999 | 1.000 | schematic | met |
-| Start-up settling (us) | at most 10 | 0 | 0 | 0 | 0 | schematic | met |
-| Peak SNDR, jitter loss, model agreement | | | | | | model | not built, pending |
-| Logic bench and flow rows | | | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Offset, 3 sigma of 30 samples (% FS) | within +-8 | -2.04 / +2.02 | -1.77 / +1.78 | -1.60 / +1.58 | -2.39 / +2.34 | met |
+| Offset, stretch (% FS) | within +-4 | as above | | | | met (stretch) |
+| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.152 / +0.158 | | | | met |
+| DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.052 | 0.090 | 0.090 | 0.045 | met |
+| DAC1 charge change per 1% width, core alone (%) | at most 0.15 | | | 0.103 (worst) | | met |
+| DAC2 charge change per 1% width (%) | at most 0.15 | 0.028 | 0.104 | 0.086 | 0.004 | met |
+| Integrator 1 DC gain (dB) | at least 40 | 62.8 | 64.7 | 55.6 | 58.9 | met |
+| Integrator 2 DC gain (dB) | at least 40 | 56.6 | 49.8 | 49.6 | 50.7 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.973 | | | | met |
+| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.147 | 0.122 | 0.134 | 0.159 | met |
+| CMFB 1 phase margin (deg) | at least 45 | 64.0 | 70.0 | 70.7 | 60.5 | met |
+| CMFB 2 phase margin (deg) | at least 45 | 63.0 | 69.5 | 70.8 | 60.7 | met |
+| Bias loop phase margin (deg) | at least 45 | 79.4 | 90.3 | 77.9 | 68.3 | met |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| Start-up settling (us) | at most 10 | 0.64 | 3.25 | 2.42 | 0 | met |
+| Peak SNDR, jitter loss, model agreement | | | | | | not built, pending |
+| Logic bench and flow rows | | | | | | not built, pending |
 
-The same run printed the figures below for the design review. Full scale is the DAC1 charge per period over T at each corner.
+The same run printed the figures below for the design review. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Full scale (uA) | 10.99 | 11.66 | 11.81 | 10.05 |
-| Decoded -0.5 / 0 / +0.5 FS | -0.4948 / 0.0000 / 0.4948 | -0.4935 / 0.0001 / 0.4937 | -0.4948 / -0.0001 / 0.4948 | -0.4896 / 0.0000 / 0.4899 |
-| Ones density at +0.5 FS | 0.741 | 0.741 | 0.741 | 0.741 |
+| Full scale (uA) | 11.27 | 12.09 | 12.09 | 10.34 |
+| Ones density at +0.5 FS | 0.751 | 0.748 | 0.751 | 0.751 |
 | DOUT bits against DAC1 phase, errors | 0 | 0 | 0 | 0 |
-| Largest Y1 excursion a leg (mV) | 119 | 128 | 93 | 143 |
-| Smallest V_ds - V_dsat, integrator 1 stack (mV) | -72 | -95 | -91 | -92 |
-| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 53 | 52 | 58 | 63 |
-| Node resistance at Y1 / Y2 (Mohm) | 5.09 / 8.05 | 1.83 / 2.96 | 2.04 / 3.32 | 2.35 / 2.96 |
-| rppd share of the DAC1 loop at the pulse peak (%) | 73.5 (mean of 30 samples) | | | |
+| Largest Y1 excursion a leg (mV) | 46.7 | 50.8 | 47.7 | 50.1 |
+| Largest X1 excursion during a pulse (mV) | 11.9 | 9.9 | 11.4 | 14.3 |
+| Smallest V_ds - V_dsat in the integrator 1 stack and boosters (mV) | 52.1, xcore.xmp1p | 34.4, xint1.xmcp | 20.3, xcore.xmp1n | 32.9, xcore.xmp1p |
+| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 88.7 | 76.8 | 84.6 | 100.7 |
+| Booster phase margin, differential / common mode (deg) | 72.9 / 89.9 | 72.3 / 85.3 | 75.6 / 90.8 | 73.0 / 89.3 |
+| X1P - X1N at rest, mean / sigma of 30 samples (mV) | -0.013 / 0.181 | | | |
+| Charge after the same sign against after the other (%) | 0.99 (mean of 30 samples) | | | |
+| Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.99 (smallest of 30 samples) | | | |
 
-A negative stack margin means that some device of the integrator 1 stack leaves saturation for part of the run, and the rppd share is below the plan's 85%. Both are open design work for the corner closure.
+The rppd share at the other corners, from single runs without mismatch of the same circuits, was 90.96% at ss_cold, 91.45% at ss_hot and 86.8% at ff_hot. The phase gates' non-overlap t_no, 0.30 ns to 1 ns by the plan, is printed by the phase_timing testbench, which no row runs. Run at commit 2b1fee0 with `signoff sim`, it gave 0.464 ns to 0.522 ns at tt, 0.759 ns to 0.863 ns at ss_cold, 0.741 ns to 0.841 ns at ss_hot and 0.332 ns to 0.359 ns at ff_hot, with no runt pulse when reset is released near a clock edge.
 
-The wall time of each sign-off run in CI-8ba63eb is given below, from `make times` (each run is one ngspice process on one core). The whole spec check took 74 core-minutes, 15 minutes on 8 cores.
+The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 18 ports). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
+
+![seam_core](doc/seam_core.png)
+
+The wall time of each sign-off run in CI-154e334 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 118.7 core-minutes in all, and the whole of CI 1220 s on 8 cores. For the first minutes of that run the machine also ran two single dac1 runs.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 672 s | 682 s | 630 s | 615 s |
-| dac1 | 489 s (30 samples) | | | |
-| integrator | 5 s | 2 s | 1 s | 1 s |
-| offset | 306 s (30 samples) | 251 s (30 samples) | 264 s (30 samples) | 243 s (30 samples) |
-| power | 87 s | | | |
-| pulse_width | 32 s | 30 s | 29 s | 29 s |
-| stability | 12 s | 6 s | 16 s | 7 s |
-| startup | 16 s | 15 s | 13 s | 12 s |
+| conversion | 570 s | 608 s | 552 s | 537 s |
+| dac1 | 2673 s (30 runs) |  |  |  |
+| integrator | 2 s | 2 s | 1 s | 2 s |
+| offset | 516 s (30 runs) | 354 s (30 runs) | 314 s (30 runs) | 320 s (30 runs) |
+| power | 107 s |  |  |  |
+| pulse_width | 105 s | 117 s | 98 s | 109 s |
+| stability | 19 s | 20 s | 16 s | 15 s |
+| startup | 15 s | 16 s | 14 s | 15 s |
 
 ## 2 Use
 
