@@ -112,12 +112,12 @@ blocks as schematics.
      - medium
      - The start-up figure is the integrator 1 sink current after a slow
        ramp over the same from a run started in the on state.
-     - Bench startup prints bias_ratio (1.000 at every corner). Planted fault
-       bias_core_feedback_broken (XMK3 drawn as a copy of XMK4) takes it to
-       0.944 at tt and 0.841 at ss_hot, but the ss_cold on-state operating
-       point fails under it, so signoff counts no catch (CI-154e334). The
-       fault stays in and is listed in signoff/pending; the bench should
-       also read the core's own current.
+     - Bench startup prints bias_ratio (1.000 at every corner) and the
+       core's own voltage on XRK. Planted fault bias_core_feedback_broken
+       (XMK3 drawn as a copy of XMK4) takes bias_ratio to 0.867 at tt, 0.570
+       at ss_cold and 0.807 at ss_hot, once the on-state run holds the core
+       on for its operating point (design note on the start-up testbench).
+       Before that change the ss_cold run gave no value (CI-154e334).
    * - R11
      - Offset scales with source current over full scale, 8.3% with a PTAT
        master.
@@ -248,7 +248,8 @@ figures come from the same run as section 1.
      - R10 had no planted fault.
      - medium
      - Fault bias_core_feedback_broken on the startup bench.
-     - Not caught yet, as R10 says.
+     - Caught at tt, ss_cold and ss_hot by row bias_startup_current, as R10
+       says.
    * - C10
      - make needed a set-up by hand and printed nothing for 12 minutes.
      - low
