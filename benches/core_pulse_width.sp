@@ -46,17 +46,18 @@ xfb2c   fb2c  vdd   vdd 0 sg13g2_inv_4
 
 * X1 rest level, sink current and input impedance a leg of integrator 1 at
 * each corner, from an .op and a differential .ac run of the modulator with
-* the DACs parked. Above 300 kHz the impedance is cin in parallel with rin
-* in series with rhf || lhf, within 28% from 300 kHz to 300 MHz, which holds
-* the plateau of the regulated cascode, its peak near 10 MHz as the booster
-* runs out of gain, and the X capacitance above. The source sits above the
-* rest level by the sink current times rin.
+* the DACs parked and the 12.2 pF X1 capacitor in place. Above 300 kHz the
+* impedance is cin in parallel with rin in series with rhf || lhf, within
+* 28% from 300 kHz to 300 MHz, which holds the plateau of the regulated
+* cascode, its peak near 10 MHz as the booster runs out of gain, and the X
+* capacitance above. The source sits above the rest level by the sink
+* current times rin.
 *
 *   corner    X1 rest  sink    rin    rhf    lhf       cin
-*   tt        0.346 V  121 uA  117    238    5.95 uH   19.2 pF
-*   ss_cold   0.356 V  110 uA   89    217    5.17 uH   20.6 pF
-*   ss_hot    0.345 V  108 uA  179    280    10.6 uH   20.6 pF
-*   ff_hot    0.340 V  134 uA  151    265    6.68 uH   18.1 pF
+*   tt        0.347 V  121 uA  117    237    5.92 uH   30.9 pF
+*   ss_cold   0.356 V  110 uA   89    216    5.13 uH   33.3 pF
+*   ss_hot    0.345 V  109 uA  179    277    10.5 uH   33.2 pF
+*   ff_hot    0.341 V  134 uA  151    263    6.65 uH   28.9 pF
 *
 * The supply tells the corners apart, except the two slow ones, so at 1.08 V
 * each element runs linearly in temperature (tc1) through its ss_cold and
@@ -64,10 +65,10 @@ xfb2c   fb2c  vdd   vdd 0 sg13g2_inv_4
 * becomes a behavioural source in ngspice, which failed on the extracted
 * core.
 .param rin_tt = 117    rin_ss_cold = 89     rin_ss_hot = 179    rin_ff = 151
-.param rhf_tt = 238    rhf_ss_cold = 217    rhf_ss_hot = 280    rhf_ff = 265
-.param lhf_tt = 5.95u  lhf_ss_cold = 5.17u  lhf_ss_hot = 10.6u  lhf_ff = 6.68u
-.param cin_tt = 19.2p  cin_ss_cold = 20.6p  cin_ss_hot = 20.6p  cin_ff = 18.1p
-.param hold   = {vdd > 1.26 ? 0.340 + 134u * rin_ff : vdd > 1.14 ? 0.346 + 121u * rin_tt : 0.365}
+.param rhf_tt = 237    rhf_ss_cold = 216    rhf_ss_hot = 277    rhf_ff = 263
+.param lhf_tt = 5.92u  lhf_ss_cold = 5.13u  lhf_ss_hot = 10.5u  lhf_ff = 6.65u
+.param cin_tt = 30.9p  cin_ss_cold = 33.3p  cin_ss_hot = 33.2p  cin_ff = 28.9p
+.param hold   = {vdd > 1.26 ? 0.341 + 134u * rin_ff : vdd > 1.14 ? 0.347 + 121u * rin_tt : 0.365}
 
 .param rin    = {vdd > 1.26 ? rin_ff : vdd > 1.14 ? rin_tt : rin_ss_cold + (rin_ss_hot - rin_ss_cold) * 67 / 145}
 .param rhf    = {vdd > 1.26 ? rhf_ff : vdd > 1.14 ? rhf_tt : rhf_ss_cold + (rhf_ss_hot - rhf_ss_cold) * 67 / 145}
