@@ -17,6 +17,25 @@ done
 status=0
 for job in $(jobs -p); do wait "$job" || status=1; done
 
+# figures of the plan that no row judges, from each bench's summary line
+EXTRA="phase_timing:t_no_min_ns|t_no_max_ns|fb_delay_ns|runt_ns|release_overlap_ns
+dac1:rppd_share_pct|rppd_share_early_pct|rppd_share_mid_pct|rppd_share_late_pct|x1_offset_mv
+stability:booster_dm_pm_deg|booster_cm_pm_deg"
+
+figures() {
+    local corner=$1 bench names line
+    while IFS=: read -r bench names; do
+        line=$(grep "^$bench $corner: " "build/crossings.$corner.log" || true)
+        if [ -z "$line" ]; then
+            echo "| $bench | all | missing, the bench printed nothing |"
+            continue
+        fi
+        echo "${line#*: }" | tr ',' '\n' | sed 's/^ *//' \
+            | grep -E "^($names)=" \
+            | sed "s/^\([^=]*\)=\(.*\)$/| $bench | \1 | \2 |/" || true
+    done <<< "$EXTRA"
+}
+
 {
     echo "# SEAM crossings"
     echo
@@ -32,6 +51,12 @@ for job in $(jobs -p); do wait "$job" || status=1; done
         else
             echo "No table: the run failed, see build/crossings.$corner.log."
         fi
+        echo
+        echo "Figures that no row judges, as the benches printed them:"
+        echo
+        echo "| Bench | Figure | Value |"
+        echo "|---|---|---|"
+        figures "$corner"
     done
 } > "$TABLE"
 echo "crossings: table written to $TABLE"
