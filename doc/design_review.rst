@@ -346,9 +346,12 @@ of the sign-off.
 
 ``make crossings`` runs the short testbenches of every block (integrator,
 stability, startup, pulse_width, dac1 and phase_timing) at the corners
-between the locked ones and writes doc/crossings.md. Every row was met at
-every crossing. phase_timing, which feeds no row, gave t_no of 0.296 ns
-at ff, 1.32 V, -40 C, under the plan's 0.3 ns, so a kit buffer was added to
-the phase gates' handshake, after which that crossing gave 0.308 ns. The
-table names the state it was made from, before that buffer and before the
-12.2 pF X1 capacitor; it was not run again.
+between the locked ones and writes doc/crossings.md. An earlier run gave
+t_no of 0.296 ns at ff, 1.32 V, -40 C, under the plan's 0.3 ns, so a kit
+buffer was added to the phase gates' handshake. The table now in the
+project was made from commit 72ac32d, with that buffer and the 12.2 pF X1
+capacitor. Every row is met at every crossing, and it also lists the
+figures that no row judges. The smallest t_no is 0.308 ns (ff, 1.32 V,
+-40 C), no reset release gives a runt or an overlap, the smallest rppd
+share is 86.5% (ss transistors with bcs passives at 105 C), and the
+booster loops keep at least 69.6 deg.
