@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/seam.toml
+MERGED  := build/extracted/seam_core_merged.spice
 
 .PHONY: all setup conversion bench pytest layout extracted signoff test times crossings mismatch300 clean
 
@@ -22,7 +23,7 @@ build/setup.done: requirements.txt
 # The run takes about 12 minutes, so its log is followed while it runs and
 # each decoded value shows as soon as its input is done.
 CONVERSION_LOG := build/signoff/seam.sim.conversion/spec/conversion/tt/command.log
-conversion: setup
+conversion: setup $(MERGED)
 	rm -rf build/signoff/seam.sim.conversion
 	@$(SIGNOFF) sim $(CONFIG) conversion --corner tt > build/conversion.txt 2>&1 & run=$$!; \
 	until [ -f $(CONVERSION_LOG) ] || ! kill -0 $$run 2>/dev/null; do sleep 1; done; \
@@ -31,7 +32,7 @@ conversion: setup
 
 # one bench at one corner while designing: make bench BENCH=dac1 CORNER=ss_hot
 CORNER ?= tt
-bench:
+bench: $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: setup
@@ -47,6 +48,11 @@ extracted: layout
 	$(SIGNOFF) extract tools/extract.toml seam_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/seam_core.spice build/extracted/seam_core_merged.spice
 
+# The benches simulate the extracted core. Targets that only run benches
+# build it when it is missing, so run make extracted after a layout change.
+$(MERGED):
+	$(MAKE) extracted
+
 # both configurations whole, the drawn core first; either verdict can fail the run
 signoff: extracted
 	@status=0; \
@@ -57,12 +63,12 @@ signoff: extracted
 test: pytest signoff
 
 # short benches at the corners between the locked ones, into doc/crossings.md
-crossings: setup
+crossings: setup $(MERGED)
 	bash tools/crossings.sh
 
 # dac1 and offset with 300 mismatch samples at tt; the dac1 set alone takes
 # 5 to 10 core-hours, the offset set about 7 minutes on 8 cores
-mismatch300: setup
+mismatch300: setup $(MERGED)
 	@$(SIGNOFF) sim $(CONFIG) dac1 offset --corner tt --samples 300 --out build/mismatch300 \
 	    > build/mismatch300.txt 2>&1; status=$$?; cat build/mismatch300.txt; exit $$status
 
