@@ -108,6 +108,8 @@ def convert(index, current):
     # the settling window allows.
     periods = RESET + SETTLE + BITS + 1
     vectors = {"dout": "v(dout)", "fb1s": f"v({TOP}.fb1s)", "fb1c": f"v({TOP}.fb1c)",
+               "fb2s": f"v({TOP}.fb2s)", "fb2c": f"v({TOP}.fb2c)",
+               "pre": f"v({TOP}.pre)", "preb": f"v({TOP}.preb)",
                "y1p": f"v({TOP}.xint1.y1p)", "y1n": f"v({TOP}.xint1.y1n)",
                "x1p": "v(inp)", "x1n": "v(inn)",
                "cascode_p": probe("xint1.xmcp", "ids"), "cascode_n": probe("xint1.xmcn", "ids")}
@@ -166,11 +168,19 @@ wrdata input{index}.txt {columns}
     for device in CORE:
         vds = wave[f"{device} high"] - wave[f"{device} low"]
         margins[device] = seam.saturation_margin(vds[settled], wave[f"{device} vdsat"][settled])
+    # a switch conducts from VDD/2 on its gate, so each phase is the most
+    # conducting of its gates
+    half = vdd / 2
+    precharge = np.maximum(wave["pre"] - half, half - wave["preb"])
+    feedback = np.maximum.reduce([wave[gate] for gate in ("fb1s", "fb1c", "fb2s", "fb2c")]) - half
+    gaps = np.concatenate(seam.non_overlap(time, precharge, feedback, PERIOD, first, BITS))
+
     pulse = settled & (np.mod(time, PERIOD) > PERIOD / 2)
     smallest_cascode = float(min(np.min(wave[leg][pulse]) for leg in ("cascode_p", "cascode_n")))
     return {
         "decoded": decoded, "density": seam.ones_density(bits), "polarity_errors": errors,
         "swing": swing, "excursion": excursion, "margins": margins, "cascode": smallest_cascode,
+        "gaps": gaps,
     }
 
 
@@ -216,6 +226,9 @@ def main():
     print(f"stack_margin_mv = {margin * 1e3:.2f}")
     print(f"stack margin set by {device}")
     print(f"cascode_min_ua = {high['cascode'] * 1e6:.3f}")
+    gaps = np.concatenate([result["gaps"] for result in results])
+    print(f"t_no_min_ns = {np.min(gaps) * 1e9:.4f}")
+    print(f"t_no_max_ns = {np.max(gaps) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from seam.decimate import (ones_density, sinc2_kernel, sinc2_decimate,
                            dc_decode, largest_error)
 from seam.spectrum import Tone, blackman_harris, power_spectrum, sndr
 from seam.bitstream import (output_bits, polarity_errors, saturation_margin,
-                            smallest_margin, pulse_excursion)
+                            smallest_margin, pulse_excursion, non_overlap)
 
 __all__ = [
     "MeasurementError",
@@ -17,5 +17,5 @@ __all__ = [
     "largest_error",
     "Tone", "blackman_harris", "power_spectrum", "sndr",
     "output_bits", "polarity_errors", "saturation_margin",
-    "smallest_margin", "pulse_excursion",
+    "smallest_margin", "pulse_excursion", "non_overlap",
 ]

@@ -155,3 +155,65 @@ def test_excursion_of_a_truncated_run_fails():
     keep = time < 6 * PERIOD
     with pytest.raises(seam.MeasurementError):
         seam.pulse_excursion(time[keep], x[keep], PERIOD, 4, 3)
+
+
+# ----------------------------------------------------------------------------
+# Phase non-overlap
+# ----------------------------------------------------------------------------
+
+def gates(count, precharge_off, feedback_on, feedback_off, precharge_on, edge=0.05e-9):
+    """Precharge and feedback conduction, +-0.6 V about VDD/2, with edges at the
+    given delays after (k + 1/2) T (the first two) and (k + 1) T (the last two)."""
+    time = [0.0]
+    precharge, feedback = [0.6], [-0.6]
+    points = []
+    for k in range(count + 2):
+        half, end = (k + 0.5) * PERIOD, (k + 1) * PERIOD
+        points += [(half + precharge_off, "p", -0.6), (half + feedback_on, "f", 0.6),
+                   (end + feedback_off, "f", -0.6), (end + precharge_on, "p", 0.6)]
+    for at, name, level in sorted(points):
+        for t in (at - edge / 2, at + edge / 2):
+            time.append(t)
+            precharge.append(precharge[-1])
+            feedback.append(feedback[-1])
+        if name == "p":
+            precharge[-1] = level
+        else:
+            feedback[-1] = level
+    return np.array(time), np.array(precharge), np.array(feedback)
+
+
+def test_gaps_read_both_transitions_apart():
+    time, precharge, feedback = gates(6, 0.5e-9, 0.9e-9, 0.6e-9, 1.3e-9)
+    into_feedback, into_precharge = seam.non_overlap(time, precharge, feedback, PERIOD, 1, 4)
+    assert into_feedback == pytest.approx([0.4e-9] * 4, abs=1e-12)
+    assert into_precharge == pytest.approx([0.7e-9] * 4, abs=1e-12)
+
+
+def test_overlap_reads_negative():
+    time, precharge, feedback = gates(6, 0.9e-9, 0.6e-9, 0.6e-9, 0.4e-9)
+    into_feedback, into_precharge = seam.non_overlap(time, precharge, feedback, PERIOD, 1, 4)
+    assert into_feedback == pytest.approx([-0.3e-9] * 4, abs=1e-12)
+    assert into_precharge == pytest.approx([-0.2e-9] * 4, abs=1e-12)
+
+
+def test_a_period_without_feedback_fails():
+    time, precharge, feedback = gates(6, 0.5e-9, 0.9e-9, 0.6e-9, 1.3e-9)
+    missing = (time > 2.4 * PERIOD) & (time < 3.4 * PERIOD)
+    feedback[missing] = -0.6
+    with pytest.raises(seam.MeasurementError):
+        seam.non_overlap(time, precharge, feedback, PERIOD, 1, 4)
+
+
+def test_gaps_of_a_truncated_run_fail():
+    time, precharge, feedback = gates(6, 0.5e-9, 0.9e-9, 0.6e-9, 1.3e-9)
+    keep = time < 3 * PERIOD
+    with pytest.raises(seam.MeasurementError):
+        seam.non_overlap(time[keep], precharge[keep], feedback[keep], PERIOD, 1, 4)
+
+
+def test_gaps_of_garbled_samples_fail():
+    time, precharge, feedback = gates(6, 0.5e-9, 0.9e-9, 0.6e-9, 1.3e-9)
+    feedback[len(feedback) // 2] = np.nan
+    with pytest.raises(seam.MeasurementError):
+        seam.non_overlap(time, precharge, feedback, PERIOD, 1, 4)

@@ -78,7 +78,7 @@ The wall time of each sign-off run in CI-154e334 is given below, from `make time
 
 ## 2 Use
 
-`make` installs the Python packages of `requirements.txt` on first use, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints each decoded value as its run ends (about 15 minutes). `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
+`make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints each decoded value as its run ends (8 minutes in a fresh clone on 8 cores). Until the behavioural model is built, the model_agreement row of that bench is reported as not measured, so `make` ends with an error after printing the figures. `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
 Other targets, which CI does not run:
 
