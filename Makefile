@@ -66,8 +66,8 @@ test: pytest signoff
 crossings: setup $(MERGED)
 	bash tools/crossings.sh
 
-# dac1 and offset with 300 mismatch samples at tt; the dac1 set alone takes
-# 5 to 10 core-hours, the offset set about 7 minutes on 8 cores
+# dac1 and offset with 300 mismatch samples at tt; the dac1 set alone took
+# 70 minutes on 8 cores shared with other runs, the offset set about 7
 mismatch300: setup $(MERGED)
 	@$(SIGNOFF) sim $(CONFIG) dac1 offset --corner tt --samples 300 --out build/mismatch300 \
 	    > build/mismatch300.txt 2>&1; status=$$?; cat build/mismatch300.txt; exit $$status

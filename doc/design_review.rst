@@ -104,7 +104,7 @@ blocks as schematics.
      - X1P - X1N is set by the two boosters (1200 um2 each) and their loads
        (144 um2 each), budgeted at 0.176 mV.
      - Row dac1_mismatch, 30 samples at tt: -0.152% to +0.158%, with X1P -
-       X1N at rest 0.181 mV sigma. The 300-sample dac1 set was not run
+       X1N at rest 0.181 mV sigma. 300 samples gave -0.148% to +0.150%
        (section 4).
    * - R10
      - A start-up injector into a dead core passes a floor on the master
@@ -253,10 +253,13 @@ figures come from the same run as section 1.
    * - C10
      - make needed a set-up by hand and printed nothing for 12 minutes.
      - low
-     - make installs requirements.txt once and follows the conversion
-       command's log, printing each decoded value as its input ends.
-     - signoff writes the command's output to its log as it runs (seen at
-       tt); the make targets themselves were not run end to end.
+     - make installs requirements.txt once, draws and extracts the core
+       when it is missing, and follows the conversion command's log,
+       printing each decoded value as its input ends.
+     - make in a fresh clone of commit 8d07360 with an empty HOME: 7 min 53 s
+       on 8 cores, each decoded value printed as its input ended (tracking
+       0.1465% FS at tt). It ends with an error because the model_agreement
+       row has no model yet.
 
 3 Review of the second input stage
 ==================================
@@ -330,7 +333,7 @@ of the sign-off.
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - 30 samples (CI-2b1fee0)
      - 300 samples
    * - offset, 3 sigma (% FS)
@@ -338,8 +341,20 @@ of the sign-off.
      - -2.18 / +2.21 (`signoff sim`, same circuits as CI-154e334)
    * - dac1_mismatch, 3 sigma (%)
      - -0.152 / +0.158
-     - not run: at about 1.5 core-minutes a sample, 300 samples take 5 to 10
-       core-hours on this machine, beyond one session. It stays open.
+     - -0.148 / +0.150 (`signoff sim`, circuits of commit 318a086)
+   * - X1P - X1N at rest, sigma (mV)
+     - 0.181
+     - 0.180
+   * - Smallest rppd share of the DAC1 loop (%)
+     - 89.99
+     - 89.81
+   * - Charge after the same sign against after the other (%)
+     - 0.99 (mean)
+     - 0.95 to 1.04
+
+The dac1 set took 70 minutes on 8 cores, shared with other runs
+(about 7.5 core-hours). Its 300 samples give a mean mismatch of 0.001%
+and a sigma of 0.050%, so the row keeps a margin of 25% at 3 sigma.
 
 5 Crossings
 ===========
