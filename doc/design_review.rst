@@ -16,9 +16,10 @@ the measured first cut and the drawn core added R14 and R15. The table
 below keeps each failing case, its severity, the fix or the reason for
 none, and the testbench or run that now covers it. Unless a row says
 otherwise, its figures come from run CI-2b1fee0 (``bash .ci/run`` in a
-fresh clone of commit 2b1fee0, whose tables are in the README), in which
-every modulator testbench simulates the extracted seam_core with the other
-blocks as schematics.
+fresh clone of commit 2b1fee0), in which every modulator testbench
+simulates the extracted seam_core with the other blocks as schematics.
+The last run, CI-ac46e42, whose tables are in the README, gave the same
+row figures on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +143,8 @@ blocks as schematics.
      - The start-up deck stops CLK, conversion uses 350 periods an input and
        runs its inputs side by side, faults aim at short benches, and the
        extracted core's fingers are merged.
-     - The README's table of bench times: 118.7 core-minutes, and 1220 s
-       for the whole of CI, in CI-154e334.
+     - The README's table of bench times: 122.3 core-minutes, and 1260 s
+       for the whole of CI, in CI-ac46e42.
    * - R14
      - The 0.20 mV budget for dVx went to the input cascodes, but whatever
        regulates X1 sets its level; an 8 um2 booster gives about 2 mV.
@@ -234,7 +235,9 @@ figures come from the same run as section 1.
        the handshake holds t_no over 0.3 ns at ff, 1.32 V, -40 C (design note
        on the reset runt).
      - Bench phase_timing (not a row): t_no 0.332 ns to 0.863 ns over the
-       locked corners, 0.308 ns at ff, 1.32 V, -40 C, runt 0.
+       locked corners, 0.308 ns at ff, 1.32 V, -40 C, runt 0. The conversion
+       runs of CI-ac46e42 read t_no of 0.349 ns to 0.916 ns over the locked
+       corners (printed, not gated; design note on goals).
    * - C8
      - Comparator kickback of about 74 mV at ff_hot.
      - low
@@ -248,8 +251,8 @@ figures come from the same run as section 1.
      - R10 had no planted fault.
      - medium
      - Fault bias_core_feedback_broken on the startup bench.
-     - Caught at tt, ss_cold and ss_hot by row bias_startup_current, as R10
-       says.
+     - Caught by row bias_startup_current in CI-ac46e42, 0.570 at ss_cold and
+       outside the row at three of the four corners.
    * - C10
      - make needed a set-up by hand and printed nothing for 12 minutes.
      - low

@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-2b1fee0: `bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 2b1fee0, on 2026-12-22 (8 cores, 1833 s in all). Its rows are the figures given here. That run ended SIGNOFF FAIL on two faults of the sign-off's own setup, not of a row: goals on a testbench that no row runs, and a fault patch that no longer applied. Commit 154e334 mended both and changes no circuit. Its own clean-clone run, CI-154e334 (1220 s, with the conversion inputs side by side), met or listed every row as CI-2b1fee0 did and ended SIGNOFF FAIL on one planted fault, bias_core_feedback_broken, which is not caught because the ss_cold operating point fails under it. That fault is now listed in `signoff/pending`. The model rows wait for the behavioural model and stand in `signoff/pending`.
+Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-ac46e42: `bash .ci/run` with `CI=true`, an empty HOME and a bare environment, in a fresh clone of commit ac46e42, on 2026-12-22 (8 cores, 1260 s in all). It ended SIGNOFF OPEN: every row that has a bench is met at every corner, both planted circuit faults are caught, and the model and logic rows wait in `signoff/pending` for the behavioural model and the phase logic. The run before it, CI-02fa1f1, gave the same figures and failed only on two goals that signoff cannot read (design note on goals).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below is a transistor-level simulation in ngspice 45. The modulator
 | Offset, stretch (% FS) | within +-4 | as above | | | | met (stretch) |
 | DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.152 / +0.158 | | | | met |
 | DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.052 | 0.090 | 0.090 | 0.045 | met |
-| DAC1 charge change per 1% width, core alone (%) | at most 0.15 | | | 0.103 (worst) | | met |
+| DAC1 charge change per 1% width, core alone, extracted (%) | at most 0.15 | 0.051 | 0.093 | 0.091 | 0.027 | met |
 | DAC2 charge change per 1% width (%) | at most 0.15 | 0.028 | 0.104 | 0.086 | 0.004 | met |
 | Integrator 1 DC gain (dB) | at least 40 | 62.8 | 64.7 | 55.6 | 58.9 | met |
 | Integrator 2 DC gain (dB) | at least 40 | 56.6 | 49.8 | 49.6 | 50.7 | met |
@@ -56,25 +56,28 @@ The same run printed the figures below for the design review. Full scale is the 
 | X1P - X1N at rest, mean / sigma of 30 samples (mV) | -0.013 / 0.181 | | | |
 | Charge after the same sign against after the other (%) | 0.99 (mean of 30 samples) | | | |
 | Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.99 (smallest of 30 samples) | | | |
+| Phase non-overlap t_no at the DAC switch gates (ns) | 0.478 to 0.544 | 0.782 to 0.916 | 0.768 to 0.880 | 0.349 to 0.377 |
 
-The rppd share at the other corners, from single runs without mismatch of the same circuits, was 90.96% at ss_cold, 91.45% at ss_hot and 86.8% at ff_hot. The phase gates' non-overlap t_no, 0.30 ns to 1 ns by the plan, is printed by the phase_timing testbench, which no row runs. Run at commit 2b1fee0 with `signoff sim`, it gave 0.464 ns to 0.522 ns at tt, 0.759 ns to 0.863 ns at ss_cold, 0.741 ns to 0.841 ns at ss_hot and 0.332 ns to 0.359 ns at ff_hot, with no runt pulse when reset is released near a clock edge.
+The rppd share at the other corners, from single runs without mismatch of the same circuits, was 90.96% at ss_cold, 91.45% at ss_hot and 86.8% at ff_hot. The conversion command reads t_no from its own runs, with the real comparator and DAC loads. No gate holds it, because signoff's goals bound only the rows' figures. The phase_timing testbench, which no row runs, also sweeps the release of reset around a clock edge. Run at commit 2b1fee0 with `signoff sim`, it gave no runt pulse and no overlap at the locked corners, and `make crossings` gave none at the crossings.
+
+The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, beside -0.152% to +0.158% and -2.04% to +2.02% from the 30 samples above. `make crossings` ran the short testbenches at five corners between the locked ones, and every row was met there (doc/crossings.md).
 
 The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 18 ports). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-154e334 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 118.7 core-minutes in all, and the whole of CI 1220 s on 8 cores. For the first minutes of that run the machine also ran two single dac1 runs.
+The wall time of each sign-off run in CI-ac46e42 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 122.3 core-minutes in all, and the whole of CI 1260 s on 8 cores.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 570 s | 608 s | 552 s | 537 s |
-| dac1 | 2673 s (30 runs) |  |  |  |
-| integrator | 2 s | 2 s | 1 s | 2 s |
-| offset | 516 s (30 runs) | 354 s (30 runs) | 314 s (30 runs) | 320 s (30 runs) |
-| power | 107 s |  |  |  |
-| pulse_width | 105 s | 117 s | 98 s | 109 s |
-| stability | 19 s | 20 s | 16 s | 15 s |
-| startup | 15 s | 16 s | 14 s | 15 s |
+| conversion | 684 s | 695 s | 682 s | 651 s |
+| dac1 | 2506 s (30 runs) |  |  |  |
+| integrator | 3 s | 3 s | 2 s | 2 s |
+| offset | 362 s (30 runs) | 318 s (30 runs) | 327 s (30 runs) | 311 s (30 runs) |
+| power | 137 s |  |  |  |
+| pulse_width | 120 s | 122 s | 124 s | 118 s |
+| stability | 23 s | 19 s | 14 s | 20 s |
+| startup | 25 s | 24 s | 26 s | 19 s |
 
 ## 2 Use
 
