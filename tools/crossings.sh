@@ -23,16 +23,18 @@ dac1:rppd_share_pct|rppd_share_early_pct|rppd_share_mid_pct|rppd_share_late_pct|
 stability:booster_dm_pm_deg|booster_cm_pm_deg"
 
 figures() {
-    local corner=$1 bench names line
+    local corner=$1 bench names line fields name
     while IFS=: read -r bench names; do
         line=$(grep "^$bench $corner: " "build/crossings.$corner.log" || true)
         if [ -z "$line" ]; then
             echo "| $bench | all | missing, the bench printed nothing |"
             continue
         fi
-        echo "${line#*: }" | tr ',' '\n' | sed 's/^ *//' \
-            | grep -E "^($names)=" \
-            | sed "s/^\([^=]*\)=\(.*\)$/| $bench | \1 | \2 |/" || true
+        fields=$(echo "${line#*: }" | tr ',' '\n' | sed 's/^ *//' | grep -E "^($names)=" || true)
+        [ -z "$fields" ] || echo "$fields" | sed "s/^\([^=]*\)=\(.*\)$/| $bench | \1 | \2 |/"
+        for name in ${names//|/ }; do
+            grep -q "^$name=" <<< "$fields" || echo "| $bench | $name | missing, the bench did not print it |"
+        done
     done <<< "$EXTRA"
 }
 
