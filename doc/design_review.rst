@@ -18,7 +18,7 @@ none, and the testbench or run that now covers it. Unless a row says
 otherwise, its figures come from run CI-2b1fee0 (``bash .ci/run`` in a
 fresh clone of commit 2b1fee0), in which every modulator testbench
 simulates the extracted seam_core with the other blocks as schematics.
-The last run, CI-ac46e42, whose tables are in the README, gave the same
+The last run, CI-8b32f28, whose tables are in the README, gave the same
 row figures on the same circuits.
 
 .. list-table::
@@ -143,8 +143,8 @@ row figures on the same circuits.
      - The start-up deck stops CLK, conversion uses 350 periods an input and
        runs its inputs side by side, faults aim at short benches, and the
        extracted core's fingers are merged.
-     - The README's table of bench times: 122.3 core-minutes, and 1260 s
-       for the whole of CI, in CI-ac46e42.
+     - The README's table of bench times: 121.3 core-minutes, and 1239 s
+       for the whole of CI, in CI-8b32f28.
    * - R14
      - The 0.20 mV budget for dVx went to the input cascodes, but whatever
        regulates X1 sets its level; an 8 um2 booster gives about 2 mV.

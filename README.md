@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-ac46e42: `bash .ci/run` with `CI=true`, an empty HOME and a bare environment, in a fresh clone of commit ac46e42, on 2026-12-22 (8 cores, 1260 s in all). It ended SIGNOFF OPEN: every row that has a bench is met at every corner, both planted circuit faults are caught, and the model and logic rows wait in `signoff/pending` for the behavioural model and the phase logic. The run before it, CI-02fa1f1, gave the same figures and failed only on two goals that signoff cannot read (design note on goals).
+Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-8b32f28: `bash .ci/run` with `CI=true` in a fresh clone of commit 8b32f28, on 2026-12-22 (8 cores, 1239 s in all). It ended SIGNOFF OPEN: every row that has a bench is met at every corner, both planted circuit faults are caught, and the model and logic rows wait in `signoff/pending` for the behavioural model and the phase logic. The runs before it on the same circuits, CI-ac46e42 (empty HOME and a bare environment) and CI-02fa1f1, gave the same row figures. CI-02fa1f1 failed only on two goals that signoff cannot read (design note on goals).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -66,18 +66,18 @@ The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC 
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-ac46e42 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 122.3 core-minutes in all, and the whole of CI 1260 s on 8 cores.
+The wall time of each sign-off run in CI-8b32f28 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 121.3 core-minutes in all, and the whole of CI 1239 s on 8 cores.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 684 s | 695 s | 682 s | 651 s |
-| dac1 | 2506 s (30 runs) |  |  |  |
-| integrator | 3 s | 3 s | 2 s | 2 s |
-| offset | 362 s (30 runs) | 318 s (30 runs) | 327 s (30 runs) | 311 s (30 runs) |
-| power | 137 s |  |  |  |
-| pulse_width | 120 s | 122 s | 124 s | 118 s |
-| stability | 23 s | 19 s | 14 s | 20 s |
-| startup | 25 s | 24 s | 26 s | 19 s |
+| conversion | 632 s | 637 s | 601 s | 585 s |
+| dac1 | 2550 s (30 runs) |  |  |  |
+| integrator | 3 s | 2 s | 2 s | 2 s |
+| offset | 463 s (30 runs) | 397 s (30 runs) | 336 s (30 runs) | 335 s (30 runs) |
+| power | 120 s |  |  |  |
+| pulse_width | 116 s | 119 s | 115 s | 124 s |
+| stability | 19 s | 19 s | 17 s | 16 s |
+| startup | 16 s | 21 s | 17 s | 16 s |
 
 ## 2 Use
 
