@@ -103,6 +103,26 @@ def write_netlists():
     (HERE / "fingers.spice").write_text(FINGERS)
 
 
+# ----------------------------------------------------------------------------
+# Phase gates RTL
+# ----------------------------------------------------------------------------
+
+PHASE_RTL = HERE.parent.parent / "rtl/phase_gates.sv"
+
+PHASE_EDITS = {
+    "phase_gates_net_swapped.sv":  (".D(Q),", ".D(QB),"),
+    "phase_gates_pins_swapped.sv": (".A(Q),  .B(qb_n)", ".A(qb_n), .B(Q)"),
+}
+
+
+def write_phase_gates():
+    text = PHASE_RTL.read_text()
+    for name, (old, new) in PHASE_EDITS.items():
+        if text.count(old) != 1:
+            raise SystemExit(f"{PHASE_RTL}: {old!r} is not found exactly once")
+        (HERE / name).write_text(text.replace(old, new))
+
+
 def edit(lines, row, column, field):
     fields = lines[row].split()
     fields[column] = field
@@ -117,3 +137,4 @@ if __name__ == "__main__":
     write_bitstreams()
     write_wrdata()
     write_netlists()
+    write_phase_gates()

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run_flow.py    phase gates through ORFS, with routed timing
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_HOME = Path(os.environ["FLOW_HOME"])
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
+WORK = Path(os.environ.get("FLOW_WORK", ROOT / "build" / "flow"))
+RESULTS = WORK / "results" / "ihp-sg13g2" / "phase_gates" / "base"
+LOGS = WORK / "logs" / "ihp-sg13g2" / "phase_gates" / "base"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / "phase_gates" / "base"
+
+KIT_CELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+PHYSICAL = re.compile(r"sg13g2_(fill|decap)_\d+$")
+TIES = {"sg13g2_tiehi": "VDD", "sg13g2_tielo": "VSS"}
+SUPPLIES = {"VDD", "VSS"}
+
+# every input pin on the handshake loop, plus the timer's own choice
+LOOP_PINS = [
+    "none",
+    "xprecharge_n/B1", "xprecharge/B1", "xpre/A", "xpreb/A",
+    "xprecharge_busy/A_N", "xprecharge_busy/B", "xfeedback/C",
+    "xstraight_n/A", "xcrossed_n/A", "xfb1s/A", "xfb1c/A", "xfb2s/A", "xfb2c/A",
+    "xdac1_idle/A", "xdac1_idle/B", "xdac2_idle/A", "xdac2_idle/B",
+    "xdac_busy/A", "xdac_busy/B", "xdac_busy_late/A", "xdac_idle/A",
+]
+
+PAIRS = [f"{a}_{b}" for p in ("PRE", "PREB") for f in ("FB1S", "FB1C", "FB2S", "FB2C")
+         for a, b in ((p, f), (f, p))]
+CHECKS = ["flops", "steer_xstraight_n", "steer_xcrossed_n"] + PAIRS
+
+
+class FlowError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def kit_pin_order():
+    order = {}
+    for line in KIT_CELLS.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            order[words[1]] = words[2:]
+    return order
+
+
+def spice_instances(path, order):
+    instances = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            name, nodes, cell = words[0], words[1:-1], words[-1]
+            pins = dict(zip(order[cell], nodes))
+            instances[name] = (cell, {p: n for p, n in pins.items() if p not in SUPPLIES})
+    return instances
+
+
+def verilog_instances(path):
+    text = path.read_text()
+    instances = {}
+    pattern = re.compile(r"^\s*(sg13g2_\w+)\s+(\\?\S+)\s*\((.*?)\);", re.S | re.M)
+    for cell, name, body in pattern.findall(text):
+        if PHYSICAL.match(cell):
+            continue
+        pins = dict(re.findall(r"\.(\w+)\(([^()]*)\)", body))
+        instances[name.lstrip("\\")] = (cell, {p: n.strip() for p, n in pins.items()})
+    return instances
+
+
+def compare_netlists():
+    order = kit_pin_order()
+    drawn = spice_instances(ROOT / "circuits" / "phase_gates.spice", order)
+    routed = verilog_instances(RESULTS / "6_final.v")
+
+    # A tie cell stands for the supply its output carries in the schematic.
+    tied = {}
+    for name, (cell, pins) in list(routed.items()):
+        if cell in TIES:
+            for net in pins.values():
+                tied[net] = TIES[cell]
+            del routed[name]
+
+    faults = []
+    for name in sorted(set(drawn) | set(routed)):
+        if name not in routed:
+            faults.append(f"{name} missing from the routed netlist")
+            continue
+        if name not in drawn:
+            faults.append(f"{name} ({routed[name][0]}) is not in the schematic")
+            continue
+        cell, pins = drawn[name]
+        routed_cell, routed_pins = routed[name]
+        if routed_cell != cell:
+            faults.append(f"{name} is {routed_cell}, the schematic has {cell}")
+            continue
+        for pin, net in pins.items():
+            routed_net = tied.get(routed_pins.get(pin, ""), routed_pins.get(pin, ""))
+            if routed_net != net:
+                faults.append(f"{name}/{pin} on {routed_net or 'nothing'}, the schematic has {net}")
+    return len(drawn), faults
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+def run_orfs():
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    log = WORK / "make.log"
+    command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={ROOT}/flow/config.mk",
+               f"SEAM_ROOT={ROOT}", f"WORK_HOME={WORK}"]
+    with open(log, "w") as out:
+        status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowError(f"ORFS stopped with status {status}, see {log}")
+    for name in ("6_final.odb", "6_final.v", "6_final.spef"):
+        if not (RESULTS / name).is_file():
+            raise FlowError(f"ORFS left no {name}")
+
+
+def route_violations():
+    log = LOGS / "5_2_route.log"
+    if not log.is_file() or not (REPORTS / "5_route_drc.rpt").is_file():
+        raise FlowError("no detailed-route log or report")
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log.read_text())
+    if not counts:
+        raise FlowError("the detailed-route log gives no violation count")
+    return int(counts[-1])
+
+
+def timing(break_pin):
+    env = dict(os.environ, SEAM_ROOT=str(ROOT), FLOW_RESULTS=str(RESULTS), BREAK_PIN=break_pin)
+    log = WORK / f"timing_{break_pin.replace('/', '_')}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")],
+                                stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+    text = log.read_text()
+    if status != 0 or "timing: done" not in text:
+        raise FlowError(f"timing with the loop cut at {break_pin} did not finish, see {log}")
+    figures = {}
+    for kind, corner, name, cut, value in re.findall(r"^slack (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        figures[kind, corner, name] = None if value == "none" else float(value)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    run_orfs()
+    violations = route_violations()
+
+    count, faults = compare_netlists()
+    for fault in faults:
+        print(f"flow: {fault}", file=sys.stderr)
+    if faults:
+        raise FlowError(f"the routed netlist differs from the schematic ({len(faults)} differences)")
+    print(f"flow: {count} routed instances match circuits/phase_gates.spice")
+
+    # Each check takes its worst over the cuts at which its path is whole.
+    worst = {}
+    for break_pin in LOOP_PINS:
+        for key, value in timing(break_pin).items():
+            if value is None:
+                continue
+            kind, corner, name = key
+            better = min if kind in ("setup", "hold", "gap_min") else max
+            if key not in worst:
+                worst[key] = (value, break_pin)
+            elif better(value, worst[key][0]) != worst[key][0]:
+                worst[key] = (value, break_pin)
+
+    missing = [f"{kind} {corner} {name}" for name in CHECKS for corner in ("slow", "fast")
+               for kind in ("setup", "hold") if (kind, corner, name) not in worst]
+    if missing:
+        raise FlowError("no path at any cut for " + ", ".join(missing))
+
+    for key in sorted(worst):
+        kind, corner, name = key
+        value, cut = worst[key]
+        print(f"flow: {kind:7s} {corner:4s} {name:20s} {value:9.4f} ns  (loop cut at {cut})")
+
+    figures = {}
+    for kind in ("setup", "hold"):
+        figures[f"{kind}_slack_ns"] = min(v for (k, _, _), (v, _) in worst.items() if k == kind)
+        figures[f"flop_{kind}_slack_ns"] = min(worst[kind, c, "flops"][0] for c in ("slow", "fast"))
+        figures[f"steering_{kind}_slack_ns"] = min(
+            worst[kind, c, g][0] for c in ("slow", "fast") for g in ("steer_xstraight_n", "steer_xcrossed_n"))
+        figures[f"pair_{kind}_slack_ns"] = min(
+            worst[kind, c, p][0] for c in ("slow", "fast") for p in PAIRS)
+    figures["nonoverlap_min_ns"] = min(v for (k, _, _), (v, _) in worst.items() if k == "gap_min")
+    figures["nonoverlap_max_ns"] = max(v for (k, _, _), (v, _) in worst.items() if k == "gap_max")
+    figures["route_violations"] = violations
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# timing.tcl    routed timing of the phase gates
+# ----------------------------------------------------------------------------
+
+set root    $::env(SEAM_ROOT)
+set results $::env(FLOW_RESULTS)
+set libs    $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
+set corners {slow fast}
+
+define_corners {*}$corners
+read_liberty -corner slow $libs/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $libs/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_db $results/6_final.odb
+read_sdc $root/flow/phase_gates.sdc
+
+# The handshake loop is cut at one pin for the whole session. The timer
+# breaks a loop at arcs of its own choice and set_disable_timing does not
+# steer that choice, so the pin is taken off its net in memory instead. Its
+# input capacitance, a few fF, is then missing from that net.
+set break_pin $::env(BREAK_PIN)
+if {$break_pin ne "none"} {
+    set pin [get_pins $break_pin]
+    set net [get_nets -of_objects $pin]
+    unset_dont_touch [get_cells -of_objects $pin]
+    unset_dont_touch $net
+    disconnect_pin $net $pin
+}
+
+# The flow extracts one nominal set of parasitics, so both corners read it.
+foreach corner $corners {
+    read_spef -corner $corner $results/6_final.spef
+}
+set_propagated_clock [all_clocks]
+
+# ----------------------------------------------------------------------------
+# Derates
+# ----------------------------------------------------------------------------
+
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late  -cell_delay 1.05
+set_timing_derate -early -net_delay  0.95
+set_timing_derate -late  -net_delay  1.05
+
+# ----------------------------------------------------------------------------
+# Worst slack of the paths that match, or none
+# ----------------------------------------------------------------------------
+
+proc worst_slack {corner min_max args} {
+    set worst none
+    foreach path [find_timing_paths -corner $corner -path_delay $min_max \
+                      -group_path_count 1000 -endpoint_path_count 1 {*}$args] {
+        set slack [get_property $path slack]
+        if {$worst eq "none" || $slack < $worst} {
+            set worst $slack
+        }
+    }
+    return $worst
+}
+
+proc report_slack {kind corner name value} {
+    global break_pin
+    if {$value ne "none"} {
+        set value [format %.4f $value]
+    }
+    puts "slack $kind $corner $name $break_pin $value"
+}
+
+# ----------------------------------------------------------------------------
+# Flops, before any exception below
+# ----------------------------------------------------------------------------
+
+foreach corner $corners {
+    report_slack setup $corner flops [worst_slack $corner max]
+    report_slack hold  $corner flops [worst_slack $corner min]
+}
+
+# ----------------------------------------------------------------------------
+# Phases, with CLK as data
+# ----------------------------------------------------------------------------
+
+# The phase outputs are gates on CLK, not clocked, so CLK is launched as
+# data on both edges of a virtual clock and each phase edge is timed from
+# the CLK edge that starts it. The period and decision times are the SDC's.
+delete_clock [get_clocks clk]
+create_clock -name clk -period $period
+set_input_delay 0 -clock clk -rise [get_ports CLK]
+set_input_delay 0 -clock clk -clock_fall -fall -add_delay [get_ports CLK]
+set_input_transition 0.1 [get_ports CLK]
+set_input_delay -clock clk -max $decision_max [get_ports {Q QB}]
+set_input_delay -clock clk -min $decision_min [get_ports {Q QB}]
+
+# The phases are timed with reset released. Entering and leaving reset is
+# left to the transistor testbench, which sweeps the release across CLK.
+set_case_analysis 1 [get_pins xrelease/Q]
+set_case_analysis 0 [get_pins xrelease/Q_N]
+
+# Each gate of the handshake switches on one input for each output edge,
+# so the arcs below never set an edge. Feedback rises when precharge_busy
+# falls after CLK, and falls with CLK before precharge_busy rises. PRE
+# rises when dac_idle rises after CLK, and falls with CLK before dac_idle
+# falls. PREB falls when dac_busy falls after CLK, and rises with CLK
+# before dac_busy rises.
+set_false_path -through [get_pins xfeedback/A]     -rise_through [get_pins xfeedback/Y]
+set_false_path -through [get_pins xfeedback/C]     -fall_through [get_pins xfeedback/Y]
+set_false_path -through [get_pins xprecharge_n/A1] -fall_through [get_pins xprecharge_n/Y]
+set_false_path -through [get_pins xprecharge_n/B1] -rise_through [get_pins xprecharge_n/Y]
+set_false_path -through [get_pins xprecharge/A1]   -rise_through [get_pins xprecharge/Y]
+set_false_path -through [get_pins xprecharge/B1]   -fall_through [get_pins xprecharge/Y]
+
+# Q and QB move only while feedback is low, which the steering check
+# holds, so they set no phase edge.
+set phase_ports [get_ports {PRE PREB FB1S FB1C FB2S FB2C}]
+set_false_path -from [get_ports {Q QB}] -to $phase_ports
+
+# Each edge is read as a path delay from its CLK edge.
+set bound 100.0
+set_max_delay $bound -to $phase_ports
+set_min_delay 0      -to $phase_ports
+
+# delay from the CLK edge clock_edge to edge at pin, or none
+proc edge_delay {corner min_max clock_edge edge pin} {
+    global bound
+    set delay none
+    foreach path [find_timing_paths -corner $corner -path_delay $min_max \
+                      -${clock_edge}_from [get_clocks clk] -${edge}_to $pin \
+                      -group_path_count 1000 -endpoint_path_count 1] {
+        set slack [get_property $path slack]
+        if {$min_max eq "max"} {
+            set value [expr {$bound - $slack}]
+            if {$delay eq "none" || $value > $delay} { set delay $value }
+        } else {
+            if {$delay eq "none" || $slack < $delay} { set delay $slack }
+        }
+    }
+    return $delay
+}
+
+proc difference {later earlier} {
+    if {$later eq "none" || $earlier eq "none"} {
+        return none
+    }
+    return [expr {$later - $earlier}]
+}
+
+# ----------------------------------------------------------------------------
+# Non-overlap at the switch gates
+# ----------------------------------------------------------------------------
+
+# A pair is checked both ways. The phase that turns on must follow the
+# phase that turns off by at least t_min (hold) and at most t_max (setup),
+# both from the same CLK edge.
+set t_min 0.3
+set t_max 1.0
+
+# phase, its edge that turns it off, its edge that turns it on
+set phases {
+    PRE  fall rise
+    PREB rise fall
+    FB1S fall rise
+    FB1C fall rise
+    FB2S fall rise
+    FB2C fall rise
+}
+foreach {phase off on} $phases {
+    set edge_off($phase) $off
+    set edge_on($phase)  $on
+}
+
+# Precharge ends on the falling CLK edge and feedback on the rising one.
+# An edge that the other CLK edge launches is placed half a period before
+# (turning on) or after (turning off), where it overlaps the other phase.
+set pairs {}
+foreach precharge {PRE PREB} {
+    foreach feedback {FB1S FB1C FB2S FB2C} {
+        lappend pairs $precharge $feedback fall $feedback $precharge rise
+    }
+}
+set other(rise) fall
+set other(fall) rise
+set half [expr {$period / 2.0}]
+
+proc extreme {which values} {
+    set result none
+    foreach value $values {
+        if {$value eq "none"} { continue }
+        if {$result eq "none" || ($which eq "min" && $value < $result)
+                              || ($which eq "max" && $value > $result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc shifted {value offset} {
+    if {$value eq "none"} { return none }
+    return [expr {$value + $offset}]
+}
+
+foreach {first second clock_edge} $pairs {
+    set name ${first}_${second}
+    set off_port [get_ports $first]
+    set on_port  [get_ports $second]
+    foreach corner $corners {
+        set gaps_min {}
+        set gaps_max {}
+        foreach off_launch [list $clock_edge $other($clock_edge)] off_offset [list 0 $half] {
+            set off_late  [shifted [edge_delay $corner max $off_launch $edge_off($first) $off_port] $off_offset]
+            set off_early [shifted [edge_delay $corner min $off_launch $edge_off($first) $off_port] $off_offset]
+            foreach on_launch [list $clock_edge $other($clock_edge)] on_offset [list 0 [expr {-$half}]] {
+                set on_early [shifted [edge_delay $corner min $on_launch $edge_on($second) $on_port] $on_offset]
+                set on_late  [shifted [edge_delay $corner max $on_launch $edge_on($second) $on_port] $on_offset]
+                lappend gaps_min [difference $on_early $off_late]
+                lappend gaps_max [difference $on_late $off_early]
+            }
+        }
+        set gap_min [extreme min $gaps_min]
+        set gap_max [extreme max $gaps_max]
+        report_slack gap_min $corner $name $gap_min
+        report_slack gap_max $corner $name $gap_max
+        report_slack setup $corner $name [difference $t_max $gap_max]
+        report_slack hold  $corner $name [difference $gap_min $t_min]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Steering, settled before feedback rises and held until it falls
+# ----------------------------------------------------------------------------
+
+# Q launches on the rising CLK edge and feedback rises after the falling
+# one, half a period later. The gate pins become path ends here, which
+# stops the paths to the phase outputs, so this comes last.
+set steering_pins [get_pins {xstraight_n/A xstraight_n/B xcrossed_n/A xcrossed_n/B}]
+set_max_delay $bound -to $steering_pins
+set_min_delay 0      -to $steering_pins
+
+foreach gate {xstraight_n xcrossed_n} {
+    set select   [get_pins $gate/B]
+    set feedback [get_pins $gate/A]
+    foreach corner $corners {
+        set settled [extreme max [list [edge_delay $corner max rise rise $select] \
+                                       [edge_delay $corner max rise fall $select]]]
+        set moved   [extreme min [list [edge_delay $corner min rise rise $select] \
+                                       [edge_delay $corner min rise fall $select]]]
+        set opens   [shifted [edge_delay $corner min fall rise $feedback] $half]
+        set closes  [edge_delay $corner max rise fall $feedback]
+        report_slack setup $corner steer_$gate [difference $opens $settled]
+        report_slack hold  $corner steer_$gate [difference $moved $closes]
+    }
+}
+
+# arcs the timer cut to break what is left of the loop
+report_disabled_edges
+
+puts "timing: done"

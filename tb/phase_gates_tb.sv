@@ -1,0 +1,298 @@
+// ----------------------------------------------------------------------------
+// phase_gates_tb.sv    phase gates around the model's decisions
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module phase_gates_tb;
+
+    localparam real PERIOD        = 31.25;
+    localparam real SETTLE        = 0.5;
+    localparam int  MODEL_PERIODS = 400;
+    localparam int  OWN_PERIODS   = 400;
+    localparam int  RESET_PHASES  = 16;
+    localparam int  PRINTED       = 20;
+
+    logic CLK   = 1'b0;
+    logic RST_N = 1'b0;
+
+    // Q and QB come from the model, or from the bench for cases it never gives
+    logic own_drive = 1'b0;
+    logic own_q     = 1'b0;
+    logic own_qb    = 1'b0;
+    wire  model_q, model_qb;
+    wire  Q  = own_drive ? own_q  : model_q;
+    wire  QB = own_drive ? own_qb : model_qb;
+
+    wire PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT;
+
+    seam_model  model (.clk(CKC), .rst_n(RST_N), .q(model_q), .qb(model_qb));
+    phase_gates dut   (.CLK, .RST_N, .Q, .QB, .PRE, .PREB, .FB1S, .FB1C, .FB2S, .FB2C, .CKC, .DOUT);
+
+    // ------------------------------------------------------------------------
+    // Tally
+    // ------------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+
+    task automatic check(input bit pass, input string what);
+        checks++;
+        if (!pass) begin
+            failures++;
+            if (failures <= PRINTED)
+                $display("FAIL %0.3f ns: %s (CLK %b RST_N %b Q %b QB %b PRE %b PREB %b FB1S %b FB1C %b FB2S %b FB2C %b DOUT %b)",
+                         $realtime, what, CLK, RST_N, Q, QB, PRE, PREB, FB1S, FB1C, FB2S, FB2C, DOUT);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Clock
+    // ------------------------------------------------------------------------
+
+    bit clock_on = 1'b1;
+
+    initial begin
+        while (clock_on) begin
+            #(PERIOD / 2) CLK = 1'b1;
+            #(PERIOD / 2) CLK = 1'b0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+
+    // running follows the release flop, decision the DOUT flop
+    logic running  = 1'b0;
+    logic decision = 1'b0;
+
+    always @(negedge RST_N) running <= 1'b0;
+
+    always @(posedge CLK) if (RST_N === 1'b1) running <= 1'b1;
+
+    always @(negedge CLK or negedge running) begin
+        if (!running) decision <= 1'b0;
+        else          decision <= Q;
+    end
+
+    function automatic logic feedback_phase();
+        return running && !CLK;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks once the inputs have been still for SETTLE
+    // ------------------------------------------------------------------------
+
+    bit  armed      = 1'b0;
+    real changed_at = 0.0;
+
+    always @(CLK, RST_N, Q, QB) begin
+        changed_at = $realtime;
+        fork
+            begin
+                #(SETTLE);
+                if ($realtime - changed_at >= SETTLE) check_settled();
+            end
+        join_none
+    end
+
+    // Q = 1 takes charge out of X1P, which the crossed phases FB1C and FB2C do.
+    task automatic check_settled();
+        if (armed) begin
+            check(PRE === (CLK || !running), "PRE set by CLK and reset");
+            check(PREB === !PRE, "PREB the complement of PRE");
+            check(FB2S === FB1S && FB2C === FB1C, "DAC2 phases equal to DAC1");
+            check(FB1S === (feedback_phase() && !Q && QB), "FB1S steered by QB high, Q low");
+            check(FB1C === (feedback_phase() && Q && !QB), "FB1C steered by Q high, QB low");
+            if (Q === QB)
+                check(!FB1S && !FB1C && !FB2S && !FB2C, "neither side steered with Q equal to QB");
+            if (RST_N === 1'b0)
+                check(PRE && !PREB && !FB1S && !FB1C && !FB2S && !FB2C && DOUT === 1'b0,
+                      "DACs parked and DOUT cleared in reset");
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Non-overlap at every event of the outputs
+    // ------------------------------------------------------------------------
+
+    // Every kit cell output switches CELL_DELAY after its inputs, so each
+    // phase must wait at least one gate after the other has ended.
+    wire precharge_on = PRE || !PREB;
+    wire feedback_on  = FB1S || FB1C || FB2S || FB2C;
+    real precharge_off_at = 0.0;
+    real feedback_off_at  = 0.0;
+
+    always @(negedge precharge_on) precharge_off_at = $realtime;
+    always @(negedge feedback_on)  feedback_off_at  = $realtime;
+
+    // #0 lets the other phase's falling edge in the same time step be
+    // recorded first, so a zero gap reads as zero.
+    always @(posedge feedback_on) begin
+        #0;
+        if (armed)
+            check(precharge_on === 1'b0 && $realtime - precharge_off_at >= `CELL_DELAY,
+                  "feedback one gate or more after precharge");
+    end
+
+    always @(posedge precharge_on) begin
+        #0;
+        if (armed)
+            check(feedback_on === 1'b0 && $realtime - feedback_off_at >= `CELL_DELAY,
+                  "precharge one gate or more after feedback");
+    end
+
+    always @(PRE, PREB, FB1S, FB1C, FB2S, FB2C) begin
+        if (armed) begin
+            check(!(precharge_on && feedback_on), "precharge and feedback overlap");
+            check(!((FB1S || FB2S) && (FB1C || FB2C)), "straight and crossed phases overlap");
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // DOUT against the period before
+    // ------------------------------------------------------------------------
+
+    logic fed_straight = 1'b0;
+    logic fed_crossed  = 1'b0;
+    logic held         = 1'b1;
+    logic fed_running  = 1'b0;
+    int   model_straight = 0;
+    int   model_crossed  = 0;
+
+    always @(posedge FB1S) fed_straight = 1'b1;
+    always @(posedge FB1C) fed_crossed  = 1'b1;
+    always @(Q, QB) if (!CLK) held = 1'b0;
+    always @(negedge RST_N) fed_running = 1'b0;
+
+    always @(negedge CLK) begin
+        fed_straight = 1'b0;
+        fed_crossed  = 1'b0;
+        held         = 1'b1;
+        fed_running  = running;
+    end
+
+    always @(posedge CLK) begin
+        if (armed) begin
+            check(DOUT === decision, "DOUT equal to Q of the period before");
+            if (fed_running && held && (fed_straight ^ fed_crossed)) begin
+                check(DOUT === fed_crossed, "DOUT equal to the side fed back");
+                if (!own_drive && fed_crossed) model_crossed++;
+                if (!own_drive && fed_straight) model_straight++;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    // Own decisions: the latch opens onto Q = QB = 0 at CLK rising and
+    // resolves after the given delay, to Q = QB = level when equal is set.
+    task automatic decide(input real delay, input logic q, input logic equal = 1'b0, input logic level = 1'b0);
+        @(posedge CLK);
+        own_q  = 1'b0;
+        own_qb = 1'b0;
+        #(delay);
+        own_q  = equal ? level : q;
+        own_qb = equal ? level : !q;
+    endtask
+
+    task automatic resolve_late(input real delay, input logic q, input logic level);
+        @(posedge CLK);
+        own_q  = level;
+        own_qb = level;
+        #(delay);
+        own_q  = q;
+        own_qb = !q;
+    endtask
+
+    task automatic reverse(input real delay, input real turn, input logic q);
+        @(posedge CLK);
+        own_q  = 1'b0;
+        own_qb = 1'b0;
+        #(delay);
+        own_q  = q;
+        own_qb = !q;
+        #(turn);
+        own_q  = !q;
+        own_qb = q;
+    endtask
+
+    task automatic reset_at(input real phase, input real release_phase);
+        @(negedge CLK);
+        #(phase);
+        RST_N = 1'b0;
+        #(PERIOD);
+        check(PRE === 1'b1 && PREB === 1'b0 && FB1S === 1'b0 && FB1C === 1'b0 &&
+              FB2S === 1'b0 && FB2C === 1'b0 && DOUT === 1'b0, "DACs parked one period after reset");
+        @(negedge CLK);
+        #(release_phase);
+        RST_N = 1'b1;
+        repeat (3) @(negedge CLK);
+    endtask
+
+    int seed = 7;
+
+    function automatic int draw(input int count);
+        return $unsigned($random(seed)) % count;
+    endfunction
+
+    // one random decision a period, held through reset
+    bit held_decisions = 1'b0;
+
+    always @(posedge CLK) begin
+        if (held_decisions) begin
+            #(0.1 * (1 + draw(20)));
+            own_q  = draw(2);
+            own_qb = !own_q;
+        end
+    end
+
+    initial begin
+        #(2.0);
+        armed = 1'b1;
+
+        repeat (3) @(negedge CLK);
+        #(3.0) RST_N = 1'b1;
+
+        // model decisions
+        repeat (MODEL_PERIODS) @(negedge CLK);
+        check(model_straight >= 10 && model_crossed >= 10, "model decisions feed back both sides");
+
+        // own decisions, equal levels and late resolution
+        @(negedge CLK);
+        #(1.0) own_drive = 1'b1;
+        for (int k = 0; k < OWN_PERIODS; k++) begin
+            case (draw(8))
+                0, 1, 2: decide(0.05 + 0.01 * draw(300), draw(2));
+                3:       decide(0.5, 1'b0, 1'b1, draw(2));
+                4:       resolve_late(0.1 * draw(300), draw(2), draw(2));
+                5:       decide(PERIOD / 2 + 0.2 + 0.1 * draw(145), draw(2));
+                6:       reverse(0.5, PERIOD / 2 + 0.1 * draw(150), draw(2));
+                7:       decide(PERIOD / 2 - 0.2, draw(2));
+            endcase
+        end
+        own_drive = 1'b0;
+
+        // reset entered and released at every phase of CLK, first with the
+        // model, whose decisions clear in reset, then with decisions held
+        repeat (2) begin
+            for (int k = 0; k < RESET_PHASES; k++)
+                reset_at(k * PERIOD / RESET_PHASES + 0.05, (RESET_PHASES - 1 - k) * PERIOD / RESET_PHASES + 0.3);
+            reset_at(1.0, PERIOD / 2 - 0.01);
+            reset_at(1.0, PERIOD / 2 + 0.01);
+            #(1.0);
+            own_drive      = 1'b1;
+            held_decisions = 1'b1;
+        end
+
+        clock_on = 1'b0;
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("phase_gates_tb done");
+        $finish;
+    end
+
+endmodule
