@@ -38,6 +38,16 @@ bench: $(MERGED)
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# phase gates logic bench and reset test in Icarus
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
+# phase gates through the kit's OpenROAD flow, routed timing, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # drawn core, build/layout/seam_core.gds
 layout:
 	mkdir -p build/layout
@@ -71,6 +81,21 @@ crossings: setup $(MERGED)
 mismatch300: setup $(MERGED)
 	@$(SIGNOFF) sim $(CONFIG) dac1 offset --corner tt --samples 300 --out build/mismatch300 \
 	    > build/mismatch300.txt 2>&1; status=$$?; cat build/mismatch300.txt; exit $$status
+
+# The model sweeps run the model bench at every corner for its parameters,
+# then the model alone. A row that the bench misses does not stop them.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+.PHONY: overload spectrum
+
+# largest stable DC input and overload recovery, into doc/overload.md
+overload: setup $(MERGED)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/overload_runs
+	$(PYTHON) model/overload.py build/model/overload_runs doc/overload.md
+
+# spectra, SNDR against level and jitter, DC transfer, as CSV in build/model/spectrum
+spectrum: setup $(MERGED)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/spectrum_runs
+	$(PYTHON) model/spectrum.py build/model/spectrum_runs build/model/spectrum
 
 # wall time of every run of the last sign-off
 times:

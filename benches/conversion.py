@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import seam  # noqa: E402
+from seam import model  # noqa: E402
 
 PERIOD      = 31.25e-9
 DECIMATION  = 64
@@ -68,30 +69,14 @@ def simulate(name, body):
     return folder, log
 
 
-def measured(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not match:
-        raise seam.MeasurementError(f"ngspice printed no {name}")
-    return float(match[1])
-
-
 # ----------------------------------------------------------------------------
 # Full scale from the DAC1 charge at this corner
 # ----------------------------------------------------------------------------
 
 def full_scale():
-    """DAC1 charge a period at DC over T at this corner, in A, from the dac1 testbench."""
-    deck = (ROOT / "benches/dac1.sp").read_text().splitlines()
-    fixture = f".include {ROOT}/benches/dac_fixture.spice"
-    switch = "let dc_full_scale = 1"
-    replaced = {".include dac_fixture.spice": fixture, "let dc_full_scale = 0": switch}
-    body = [replaced.get(line.strip(), line) for line in deck[1:] if line.strip().lower() != ".end"]
-    if fixture not in body or switch not in body:
-        raise seam.MeasurementError("benches/dac1.sp no longer has the fixture include or the full-scale switch")
-    _, log = simulate("full_scale", "\n".join(body))
-    if measured(log, "y1_drift_mv") > 20:
-        raise seam.MeasurementError("Y1 drifted in the full-scale runs, so X1 may not have been held")
-    return measured(log, "dc_full_scale_ua") * 1e-6
+    """DAC1 charge a period at DC over T at this corner, in A, and the DAC1 figures, from the dac1 testbench."""
+    found = model.dac1_bench(lambda name, body: simulate("full_scale", body)[1])
+    return found["dc_full_scale_ua"] * 1e-6, found
 
 
 # ----------------------------------------------------------------------------
@@ -193,21 +178,35 @@ def kind(device):
 # ----------------------------------------------------------------------------
 
 def main():
-    scale = full_scale()
+    scale, found = full_scale()
     if not 5e-6 < scale < 20e-6:
         raise seam.MeasurementError(f"full scale of {scale:.3e} A is outside any working range")
     print(f"full_scale_ua = {scale * 1e6:.4f}", flush=True)
 
     # The inputs are independent runs of one thread each, so they run side
-    # by side and each decoded value is printed as its run ends.
+    # by side and each decoded value is printed as its run ends. The model's
+    # other parameter benches take two more threads beside them.
     labels = {-0.5: "minus_half", 0.0: "zero", 0.5: "plus_half"}
     results = [None] * len(INPUTS)
-    with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
+    with ThreadPoolExecutor(max_workers=len(INPUTS) + 2) as pool:
         runs = {pool.submit(convert, index, fraction * scale): index for index, fraction in enumerate(INPUTS)}
+        parameter_runs = [pool.submit(bench, lambda name, body: simulate(name, body)[1])
+                          for bench in model.PARAMETER_BENCHES if bench is not model.dac1_bench]
         for run in as_completed(runs):
             index = runs[run]
             results[index] = run.result()
             print(f"decoded_{labels[INPUTS[index]]} = {results[index]['decoded']:.5f}", flush=True)
+        for run in parameter_runs:
+            found.update(run.result())
+
+    # model at the same inputs, without noise or jitter like the transistor runs
+    values = model.parameters(found, noise=False)
+    image = model.compile_model(Path(os.environ["SIGNOFF_DIR"]) / "model")
+    decoded = [model.dc_run(image, values, fraction, f"model_{labels[fraction]}", scale=scale)[0]
+               for fraction in INPUTS]
+    for fraction, value in zip(INPUTS, decoded):
+        print(f"model_decoded_{labels[fraction]} = {value:.5f}")
+    model_error, model_worst = model.largest_difference(decoded, [result["decoded"] for result in results])
 
     error, worst = seam.largest_error([result["decoded"] for result in results], INPUTS)
     high = results[INPUTS.index(0.5)]
@@ -229,6 +228,8 @@ def main():
     gaps = np.concatenate([result["gaps"] for result in results])
     print(f"t_no_min_ns = {np.min(gaps) * 1e9:.4f}")
     print(f"t_no_max_ns = {np.max(gaps) * 1e9:.4f}")
+    print(f"model_error_pct = {model_error * 100:.4f}")
+    print(f"model_worst_input_fs = {INPUTS[model_worst]:.2f}")
 
 
 if __name__ == "__main__":
