@@ -10,19 +10,23 @@
 * while CLK is low, it would start a feedback phase that the next rising edge
 * cuts to a runt. A release close to the edge may leave the flop undecided,
 * but nothing reads it before CLK falls, half a period later.
-xclock_n        clock_n        CLK            VDD VSS                                         sg13g2_inv_2     ; drives a21oi_1 and flop clock
+xclock_n        clock_n        CLK            VDD VSS                                         sg13g2_inv_4     ; PREB turns off no later than PRE
 xrelease        run            reset          CLK            VDD            RST_N    VDD VSS  sg13g2_dfrbp_1   ; smallest kit flop with asynchronous reset
 
 * precharge phase
 * Reset enters both gates as a high clock, so entering reset runs through the
-* same handshake as a clock edge and never overlaps the phases.
+* same handshake as a clock edge and never overlaps the phases. PRE and PREB
+* differ by one inversion from CLK, so their drivers are sized to switch
+* together rather than for speed.
 xprecharge_n    precharge_n    CLK            reset          dac_idle       VDD VSS           sg13g2_o21ai_1   ; light load, fast turn-off
 xprecharge      precharge      clock_n        run            dac_busy       VDD VSS           sg13g2_a21oi_1   ; light load, fast turn-off
-xpre            PRE            precharge_n    VDD VSS                                         sg13g2_inv_2     ; 3 um NMOS plus wire
-xpreb           PREB           precharge      VDD VSS                                         sg13g2_inv_4     ; 6 um PMOS plus wire
+xpre            PRE            precharge_n    VDD VSS                                         sg13g2_inv_1     ; 3 um NMOS plus wire, slowed to meet PREB
+xpreb           PREB           precharge      VDD VSS                                         sg13g2_inv_8     ; 6 um PMOS plus wire, load slows a21oi to meet PRE
 
 * feedback phase
-xfeedback       feedback       CLK            reset          precharge_busy VDD VSS           sg13g2_nor3_2    ; x2 sets t_no, fans out to two nand2_2
+* precharge_busy comes last, so it takes the input next to VDD in the PMOS
+* stack, which adds the last part of t_no.
+xfeedback       feedback       precharge_busy reset          CLK            VDD VSS           sg13g2_nor3_2    ; x2 fans out to two nand2_2
 
 * decision steering
 * Q and QB are gated separately, so a decision with Q equal to QB, at either
@@ -31,24 +35,31 @@ xq_n            q_n            Q              VDD VSS                           
 xqb_n           qb_n           QB             VDD VSS                                         sg13g2_inv_1     ; minimum load on comparator
 xselect_s       select_s       Q              qb_n           VDD VSS                          sg13g2_nor2_1    ; static during FB
 xselect_c       select_c       QB             q_n            VDD VSS                          sg13g2_nor2_1    ; static during FB
-xstraight_n     straight_n     feedback       select_s       VDD VSS                          sg13g2_nand2_2   ; drives two inv_4
-xcrossed_n      crossed_n      feedback       select_c       VDD VSS                          sg13g2_nand2_2   ; drives two inv_4
+xstraight_n     straight_n     feedback       select_s       VDD VSS                          sg13g2_nand2_2   ; drives inv_8 and inv_4
+xcrossed_n      crossed_n      feedback       select_c       VDD VSS                          sg13g2_nand2_2   ; drives inv_8 and inv_4
 
 * switch drivers
-xfb1s           FB1S           straight_n     VDD VSS                                         sg13g2_inv_4     ; 2 x 36 um NMOS plus wire
-xfb1c           FB1C           crossed_n      VDD VSS                                         sg13g2_inv_4     ; 2 x 36 um NMOS plus wire
-xfb2s           FB2S           straight_n     VDD VSS                                         sg13g2_inv_4     ; 2 x 12 um NMOS, leads FB1S by under 0.1 ns
-xfb2c           FB2C           crossed_n      VDD VSS                                         sg13g2_inv_4     ; 2 x 12 um NMOS, leads FB1C by under 0.1 ns
+* Each driver gives its switches about the same edge, so FB1 and FB2 switch
+* together and the handshake sees a fast edge at every corner.
+xfb1s           FB1S           straight_n     VDD VSS                                         sg13g2_inv_8     ; 2 x 36 um NMOS plus wire
+xfb1c           FB1C           crossed_n      VDD VSS                                         sg13g2_inv_8     ; 2 x 36 um NMOS plus wire
+xfb2s           FB2S           straight_n     VDD VSS                                         sg13g2_inv_4     ; 2 x 12 um NMOS plus wire, half the FB1 load
+xfb2c           FB2C           crossed_n      VDD VSS                                         sg13g2_inv_4     ; 2 x 12 um NMOS plus wire, half the FB1 load
 
 * handshake sensed at the switch pins
 * The gates read the outputs themselves, so t_no includes the driver delay
-* and the switch load at every corner.
-xdac1_idle      dac1_idle      FB1S           FB1C           VDD VSS                          sg13g2_nor2_1    ; small load on FB1
-xdac2_idle      dac2_idle      FB2S           FB2C           VDD VSS                          sg13g2_nor2_1    ; small load on FB2
+* and the switch load at every corner. The delay buffers set t_no at 0.3 ns
+* to 1 ns between the flow's fast and slow Liberty corners with their 5%
+* derates, which leaves about 10% of that range for skew.
+xdac1_idle      dac1_idle      FB1S           FB1C           VDD VSS                          sg13g2_nor2_2    ; x2 keeps the FB1 edge rate out of t_no
+xdac2_idle      dac2_idle      FB2S           FB2C           VDD VSS                          sg13g2_nor2_2    ; matched to xdac1_idle
 xdac_busy       dac_busy_early dac1_idle      dac2_idle      VDD VSS                          sg13g2_nand2_1   ; minimum size
-xdac_busy_late  dac_busy       dac_busy_early VDD VSS                                         sg13g2_buf_1     ; holds t_no over 0.3 ns at ff, 1.32 V, -40 C
+xdac_busy_delay dac_busy_delayed dac_busy_early VDD VSS                                       sg13g2_buf_1     ; t_no before precharge
+xdac_busy_hold  dac_busy_held  dac_busy_delayed VDD VSS                                       sg13g2_buf_1     ; t_no before precharge
+xdac_busy_late  dac_busy       dac_busy_held  VDD VSS                                         sg13g2_buf_1     ; t_no before precharge
 xdac_idle       dac_idle       dac_busy       VDD VSS                                         sg13g2_inv_1     ; minimum size
-xprecharge_busy precharge_busy PRE            PREB           VDD VSS                          sg13g2_nand2b_1  ; minimum size
+xprecharge_idle precharge_idle PRE            PREB           VDD VSS                          sg13g2_nor2b_1   ; slow rise adds t_no before feedback
+xprecharge_busy precharge_busy precharge_idle VDD VSS                                         sg13g2_inv_1     ; minimum size
 
 * comparator clock
 xckc            CKC            CLK            VDD VSS                                         sg13g2_buf_4     ; 30 fF plus wire
@@ -58,26 +69,31 @@ xckc            CKC            CLK            VDD VSS                           
 xdout           DOUT           dout_n         clock_n        Q              run      VDD VSS  sg13g2_dfrbp_1   ; one flop load on DOUT
 
 * wire loads
-* The nets that leave the block carry their 20 fF in seam.spice, DOUT here.
-cclock_n        clock_n        VSS      5f
-crun            run            VSS      5f
-creset          reset          VSS      5f
-cprecharge_n    precharge_n    VSS      5f
-cprecharge      precharge      VSS      5f
-cfeedback       feedback       VSS      5f
-cq_n            q_n            VSS      5f
-cqb_n           qb_n           VSS      5f
-cselect_s       select_s       VSS      5f
-cselect_c       select_c       VSS      5f
-cstraight_n     straight_n     VSS      5f
-ccrossed_n      crossed_n      VSS      5f
-cdac1_idle      dac1_idle      VSS      5f
-cdac2_idle      dac2_idle      VSS      5f
-cdac_busy       dac_busy       VSS      5f
-cdac_busy_early dac_busy_early VSS      5f
-cdac_idle       dac_idle       VSS      5f
-cprecharge_busy precharge_busy VSS      5f
-cdout_n         dout_n         VSS      5f
-cdout           DOUT           VSS      20f
+* Routed wire capacitance of each inner net, from the SPEF of the flow run
+* (flow/run_flow.py) of these cells, rounded up to 0.5 fF. The nets that
+* leave the block carry their 20 fF in seam.spice, DOUT here.
+cclock_n           clock_n           VSS      2f
+crun               run               VSS      2.5f
+creset             reset             VSS      3f
+cprecharge_n       precharge_n       VSS      0.5f
+cprecharge         precharge         VSS      1f
+cfeedback          feedback          VSS      2f
+cq_n               q_n               VSS      0.5f
+cqb_n              qb_n              VSS      0.5f
+cselect_s          select_s          VSS      3f
+cselect_c          select_c          VSS      3.5f
+cstraight_n        straight_n        VSS      4f
+ccrossed_n         crossed_n         VSS      5f
+cdac1_idle         dac1_idle         VSS      1.5f
+cdac2_idle         dac2_idle         VSS      0.5f
+cdac_busy_early    dac_busy_early    VSS      1f
+cdac_busy_delayed  dac_busy_delayed  VSS      2f
+cdac_busy_held     dac_busy_held     VSS      1f
+cdac_busy          dac_busy          VSS      1f
+cdac_idle          dac_idle          VSS      1f
+cprecharge_idle    precharge_idle    VSS      1f
+cprecharge_busy    precharge_busy    VSS      1f
+cdout_n            dout_n            VSS      0.5f
+cdout              DOUT              VSS      20f
 
 .ends phase_gates

@@ -27,15 +27,20 @@ SUPPLIES = {"VDD", "VSS"}
 LOOP_PINS = [
     "none",
     "xprecharge_n/B1", "xprecharge/B1", "xpre/A", "xpreb/A",
-    "xprecharge_busy/A_N", "xprecharge_busy/B", "xfeedback/C",
+    "xprecharge_idle/A", "xprecharge_idle/B_N", "xprecharge_busy/A", "xfeedback/A",
     "xstraight_n/A", "xcrossed_n/A", "xfb1s/A", "xfb1c/A", "xfb2s/A", "xfb2c/A",
     "xdac1_idle/A", "xdac1_idle/B", "xdac2_idle/A", "xdac2_idle/B",
-    "xdac_busy/A", "xdac_busy/B", "xdac_busy_late/A", "xdac_idle/A",
+    "xdac_busy/A", "xdac_busy/B", "xdac_busy_delay/A", "xdac_busy_hold/A", "xdac_busy_late/A", "xdac_idle/A",
 ]
 
 PAIRS = [f"{a}_{b}" for p in ("PRE", "PREB") for f in ("FB1S", "FB1C", "FB2S", "FB2C")
          for a, b in ((p, f), (f, p))]
 CHECKS = ["flops", "steer_xstraight_n", "steer_xcrossed_n"] + PAIRS
+CORNERS = ("slow", "fast")
+
+# non-overlap at the switch gates, both ways (ns)
+T_MIN = 0.3
+T_MAX = 1.0
 
 
 class FlowError(Exception):
@@ -177,39 +182,52 @@ def main():
         raise FlowError(f"the routed netlist differs from the schematic ({len(faults)} differences)")
     print(f"flow: {count} routed instances match circuits/phase_gates.spice")
 
-    # Each check takes its worst over the cuts at which its path is whole.
+    # Each figure takes its worst over the cuts at which its paths are whole.
     worst = {}
     for break_pin in LOOP_PINS:
         for key, value in timing(break_pin).items():
             if value is None:
                 continue
-            kind, corner, name = key
-            better = min if kind in ("setup", "hold", "gap_min") else max
-            if key not in worst:
-                worst[key] = (value, break_pin)
-            elif better(value, worst[key][0]) != worst[key][0]:
+            better = max if key[0] == "gap_max" else min
+            if key not in worst or better(value, worst[key][0]) != worst[key][0]:
                 worst[key] = (value, break_pin)
 
-    missing = [f"{kind} {corner} {name}" for name in CHECKS for corner in ("slow", "fast")
+    # A phase turns on only once every phase that switches off with it is
+    # off, so each of those gives a bound on the gap and the tightest holds.
+    for corner in CORNERS:
+        for pair in PAIRS:
+            bounds = {}
+            for kind in ("gap_min", "gap_max"):
+                found = [(value, f"{name.split(':')[1]} sensed, loop cut at {cut}")
+                         for (which, where, name), (value, cut) in worst.items()
+                         if which == kind and where == corner and name.split(":")[0] == pair]
+                if not found:
+                    raise FlowError(f"no {kind} bound at any cut for {pair} at the {corner} corner")
+                bounds[kind] = max(found)
+                worst[kind, corner, pair] = bounds[kind]
+            worst["hold", corner, pair] = (bounds["gap_min"][0] - T_MIN, bounds["gap_min"][1])
+            worst["setup", corner, pair] = (T_MAX - bounds["gap_max"][0], bounds["gap_max"][1])
+
+    missing = [f"{kind} {corner} {name}" for name in CHECKS for corner in CORNERS
                for kind in ("setup", "hold") if (kind, corner, name) not in worst]
     if missing:
         raise FlowError("no path at any cut for " + ", ".join(missing))
 
-    for key in sorted(worst):
-        kind, corner, name = key
-        value, cut = worst[key]
-        print(f"flow: {kind:7s} {corner:4s} {name:20s} {value:9.4f} ns  (loop cut at {cut})")
+    for (kind, corner, name), (value, where) in sorted(worst.items()):
+        if ":" in name:
+            continue
+        where = where if "sensed" in where else f"loop cut at {where}"
+        print(f"flow: {kind:7s} {corner:4s} {name:20s} {value:9.4f} ns  ({where})")
 
     figures = {}
     for kind in ("setup", "hold"):
-        figures[f"{kind}_slack_ns"] = min(v for (k, _, _), (v, _) in worst.items() if k == kind)
-        figures[f"flop_{kind}_slack_ns"] = min(worst[kind, c, "flops"][0] for c in ("slow", "fast"))
+        figures[f"{kind}_slack_ns"] = min(worst[kind, c, n][0] for c in CORNERS for n in CHECKS)
+        figures[f"flop_{kind}_slack_ns"] = min(worst[kind, c, "flops"][0] for c in CORNERS)
         figures[f"steering_{kind}_slack_ns"] = min(
-            worst[kind, c, g][0] for c in ("slow", "fast") for g in ("steer_xstraight_n", "steer_xcrossed_n"))
-        figures[f"pair_{kind}_slack_ns"] = min(
-            worst[kind, c, p][0] for c in ("slow", "fast") for p in PAIRS)
-    figures["nonoverlap_min_ns"] = min(v for (k, _, _), (v, _) in worst.items() if k == "gap_min")
-    figures["nonoverlap_max_ns"] = max(v for (k, _, _), (v, _) in worst.items() if k == "gap_max")
+            worst[kind, c, g][0] for c in CORNERS for g in ("steer_xstraight_n", "steer_xcrossed_n"))
+        figures[f"pair_{kind}_slack_ns"] = min(worst[kind, c, p][0] for c in CORNERS for p in PAIRS)
+    figures["nonoverlap_min_ns"] = min(worst["gap_min", c, p][0] for c in CORNERS for p in PAIRS)
+    figures["nonoverlap_max_ns"] = max(worst["gap_max", c, p][0] for c in CORNERS for p in PAIRS)
     figures["route_violations"] = violations
 
     for name, value in figures.items():

@@ -100,8 +100,8 @@ set_case_analysis 0 [get_pins xrelease/Q_N]
 # rises when dac_idle rises after CLK, and falls with CLK before dac_idle
 # falls. PREB falls when dac_busy falls after CLK, and rises with CLK
 # before dac_busy rises.
-set_false_path -through [get_pins xfeedback/A]     -rise_through [get_pins xfeedback/Y]
-set_false_path -through [get_pins xfeedback/C]     -fall_through [get_pins xfeedback/Y]
+set_false_path -through [get_pins xfeedback/C]     -rise_through [get_pins xfeedback/Y]
+set_false_path -through [get_pins xfeedback/A]     -fall_through [get_pins xfeedback/Y]
 set_false_path -through [get_pins xprecharge_n/A1] -fall_through [get_pins xprecharge_n/Y]
 set_false_path -through [get_pins xprecharge_n/B1] -rise_through [get_pins xprecharge_n/Y]
 set_false_path -through [get_pins xprecharge/A1]   -rise_through [get_pins xprecharge/Y]
@@ -142,43 +142,6 @@ proc difference {later earlier} {
     return [expr {$later - $earlier}]
 }
 
-# ----------------------------------------------------------------------------
-# Non-overlap at the switch gates
-# ----------------------------------------------------------------------------
-
-# A pair is checked both ways. The phase that turns on must follow the
-# phase that turns off by at least t_min (hold) and at most t_max (setup),
-# both from the same CLK edge.
-set t_min 0.3
-set t_max 1.0
-
-# phase, its edge that turns it off, its edge that turns it on
-set phases {
-    PRE  fall rise
-    PREB rise fall
-    FB1S fall rise
-    FB1C fall rise
-    FB2S fall rise
-    FB2C fall rise
-}
-foreach {phase off on} $phases {
-    set edge_off($phase) $off
-    set edge_on($phase)  $on
-}
-
-# Precharge ends on the falling CLK edge and feedback on the rising one.
-# An edge that the other CLK edge launches is placed half a period before
-# (turning on) or after (turning off), where it overlaps the other phase.
-set pairs {}
-foreach precharge {PRE PREB} {
-    foreach feedback {FB1S FB1C FB2S FB2C} {
-        lappend pairs $precharge $feedback fall $feedback $precharge rise
-    }
-}
-set other(rise) fall
-set other(fall) rise
-set half [expr {$period / 2.0}]
-
 proc extreme {which values} {
     set result none
     foreach value $values {
@@ -196,29 +159,109 @@ proc shifted {value offset} {
     return [expr {$value + $offset}]
 }
 
-foreach {first second clock_edge} $pairs {
-    set name ${first}_${second}
-    set off_port [get_ports $first]
-    set on_port  [get_ports $second]
-    foreach corner $corners {
-        set gaps_min {}
-        set gaps_max {}
-        foreach off_launch [list $clock_edge $other($clock_edge)] off_offset [list 0 $half] {
-            set off_late  [shifted [edge_delay $corner max $off_launch $edge_off($first) $off_port] $off_offset]
-            set off_early [shifted [edge_delay $corner min $off_launch $edge_off($first) $off_port] $off_offset]
-            foreach on_launch [list $clock_edge $other($clock_edge)] on_offset [list 0 [expr {-$half}]] {
-                set on_early [shifted [edge_delay $corner min $on_launch $edge_on($second) $on_port] $on_offset]
-                set on_late  [shifted [edge_delay $corner max $on_launch $edge_on($second) $on_port] $on_offset]
-                lappend gaps_min [difference $on_early $off_late]
-                lappend gaps_max [difference $on_late $off_early]
-            }
+set half [expr {$period / 2.0}]
+
+# ----------------------------------------------------------------------------
+# Non-overlap at the switch gates
+# ----------------------------------------------------------------------------
+
+# phase, its edge that turns it off, its edge that turns it on
+set phases {
+    PRE  fall rise
+    PREB rise fall
+    FB1S fall rise
+    FB1C fall rise
+    FB2S fall rise
+    FB2C fall rise
+}
+foreach {phase off on} $phases {
+    set edge_off($phase) $off
+    set edge_on($phase)  $on
+}
+
+# The handshake pin that senses each phase, and the phases that switch off
+# on the same CLK edge, which the phase turning on waits for.
+array set sense {
+    PRE  xprecharge_idle/A
+    PREB xprecharge_idle/B_N
+    FB1S xdac1_idle/A
+    FB1C xdac1_idle/B
+    FB2S xdac2_idle/A
+    FB2C xdac2_idle/B
+}
+array set together {
+    PRE  {PRE PREB}
+    PREB {PRE PREB}
+    FB1S {FB1S FB2S}
+    FB2S {FB1S FB2S}
+    FB1C {FB1C FB2C}
+    FB2C {FB1C FB2C}
+}
+
+# Precharge ends on the falling CLK edge and feedback on the rising one.
+set pairs {}
+foreach precharge {PRE PREB} {
+    foreach feedback {FB1S FB1C FB2S FB2C} {
+        lappend pairs $precharge $feedback fall $feedback $precharge rise
+    }
+}
+
+# Pins and arrivals of the worst path that matches and passes through the
+# pin via, or an empty list. A search with -through finds nothing once
+# another search has run in the session, so the paths are filtered here.
+proc path_points {corner min_max via args} {
+    set paths [find_timing_paths -corner $corner -path_delay $min_max \
+                   -group_path_count 1000 -endpoint_path_count 1000 {*}$args]
+    foreach path $paths {
+        set points {}
+        foreach point [get_property $path points] {
+            lappend points [get_full_name [get_property $point pin]] [get_property $point arrival]
         }
-        set gap_min [extreme min $gaps_min]
-        set gap_max [extreme max $gaps_max]
-        report_slack gap_min $corner $name $gap_min
-        report_slack gap_max $corner $name $gap_max
-        report_slack setup $corner $name [difference $t_max $gap_max]
-        report_slack hold  $corner $name [difference $gap_min $t_min]
+        if {$via eq "" || [lsearch -exact $points $via] >= 0} {
+            return $points
+        }
+    }
+    return {}
+}
+
+# The on edge follows a sensed off edge through the handshake, and both
+# share the path from CLK up to the last pin they have in common. Each
+# bound takes the two delays from that pin only, with opposite derates, so
+# the shared part adds no spread. The on edge waits for every phase that
+# switches off with it, so each of them gives a bound of its own, and
+# run_flow.py keeps the tightest.
+proc gap_bound {corner which clock_edge first second sensed} {
+    global edge_off edge_on sense
+    if {$which eq "min"} {
+        set on_delay min
+        set off_delay max
+    } else {
+        set on_delay max
+        set off_delay min
+    }
+    set off_points [path_points $corner $off_delay "" -${clock_edge}_from [get_clocks clk] \
+                        -$edge_off($first)_to [get_ports $first]]
+    set on_points [path_points $corner $on_delay $sense($sensed) -${clock_edge}_from [get_clocks clk] \
+                       -$edge_on($second)_to [get_ports $second]]
+    set common none
+    foreach {on_pin on_time} $on_points {off_pin off_time} $off_points {
+        if {$on_pin ne $off_pin} { break }
+        set common [list $on_time $off_time]
+    }
+    if {$common eq "none"} {
+        return none
+    }
+    lassign $common on_start off_start
+    return [expr {([lindex $on_points end] - $on_start) - ([lindex $off_points end] - $off_start)}]
+}
+
+foreach {first second clock_edge} $pairs {
+    foreach sensed $together($first) {
+        set name ${first}_${second}:$sensed
+        foreach corner $corners {
+            report_slack gap_min $corner $name [gap_bound $corner min $clock_edge $first $second $sensed]
+            report_slack gap_max $corner $name [gap_bound $corner max $clock_edge $first $second $sensed]
+        }
     }
 }
 

@@ -115,7 +115,7 @@ def test_every_kit_cell_instance_is_read():
     _, spice = spice_cells(SPICE.read_text(), kit_pins())
     _, rtl = rtl_cells(RTL.read_text())
     instances = [line for line in SPICE.read_text().splitlines() if line.lower().startswith("x")]
-    assert len(spice) == len(instances) == len(rtl) == 25
+    assert len(spice) == len(instances) == len(rtl) == 28
 
 
 @pytest.mark.parametrize("case, difference", [
