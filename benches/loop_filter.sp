@@ -1,56 +1,13 @@
-* loop_filter.sp    integrator capacitance, transconductance and input noise
+* loop_filter.sp    integrator capacitance, transconductance and swing
 * ----------------------------------------------------------------------------
-* loop_filter.sp    integrator C, gm and input-referred noise current
+* loop_filter.sp    integrator C and gm, swing held
 * ----------------------------------------------------------------------------
-
-* The noise of a clocked circuit is estimated here from .noise, with the
-* clock parked and RST_N low, so the DACs enter only as the resistors that
-* stand for their loading below.
 
 .include ../circuits/seam.spice
 .include supplies.spice
-
-* KLU breaks .noise
-.option sparse
-
-* ----------------------------------------------------------------------------
-* Clock parked low, reset asserted
-* ----------------------------------------------------------------------------
-
-vclk    clk0  0     0
-xclk    clk   clk0  vdd 0 sg13g2_buf_4
-vrst    rst0  0     0
-xrst    rst_n rst0  vdd 0 sg13g2_buf_1
-
-* differential AC current, 1 A a leg, and a DC current into X2 for the swing
-iin     inn   inp   dc 0 ac 1
-itest2  x2n   x2p   dc 0
-
-* ----------------------------------------------------------------------------
-* DAC loading in operation
-* ----------------------------------------------------------------------------
-
-* A running DAC empties its capacitor into X once a period, which loads X like
-* 1/(f C). The thermal noise of that resistance, 4kT f C, is also the kT/C
-* noise of the DAC's two switching events a period.
-rdac1   inp   inn   {1/(32e6*393e-15)}
-rdac2   x2p   x2n   {1/(32e6*157e-15)}
-
-* ----------------------------------------------------------------------------
-* Modulator, stages joined through ammeters
-* ----------------------------------------------------------------------------
-
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout vbp vbp cmg1 cmg1 cmg2 cmg2
-+       o1p o1n x2p x2n o2p o2n compp compn gp gp gn gn  seam_open
-vo1p    o1p   x2p   0
-vo1n    o1n   x2n   0
-vo2p    o2p   compp 0
-vo2n    o2n   compn 0
-xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
+.include loop_fixture.spice
 
 .control
-let band = 250e3
-let low = 1e3
 let probe = 100e3
 
 * ----------------------------------------------------------------------------
@@ -100,20 +57,5 @@ let int2_gm_us = mag(out2 / y2) * 1e6
 let y1_phase_deg = abs(cph(y1)) * 180 / pi
 let y2_phase_deg = abs(cph(y2 / out1)) * 180 / pi
 print y1_pf y2_pf int1_gm_us int2_gm_us y1_phase_deg y2_phase_deg
-
-* ----------------------------------------------------------------------------
-* Input-referred noise current in the signal band
-* ----------------------------------------------------------------------------
-
-* Read at Y2, so that integrator 2 is referred through integrator 1's gain.
-* The band starts at 1 kHz, below the lowest bin of a 2^14-bit record.
-noise v(xdut.xint2.y2p, xdut.xint2.y2n) iin dec 20 $&low $&band 1
-* The band totals, input-referred and output, one line a noise source, are
-* in the plot made last. The rppd instances are the OSDI devices named nr1,
-* and their share is summed from this list.
-echo noise_plot $curplottitle $curplot
-let inband_noise_na = inoise_total * 1e9
-print inband_noise_na
-print all
 .endc
 .end

@@ -23,7 +23,7 @@ SOURCES = [ROOT / "model/seam_model.sv", ROOT / "model/seam_model_tb.sv"]
 PERIOD     = 31.25e-9
 DECIMATION = 64
 BAND       = 250e3
-NOISE_LOW  = 1e3            # lower end of the loop_filter.sp noise band
+NOISE_LOW  = 1e3            # lower end of the loop_noise.sp noise band
 RESET      = 2
 SETTLE     = 24
 DC_BITS    = 5 * DECIMATION + 1
@@ -139,11 +139,13 @@ def integrator_bench(run=simulate):
 def loop_filter_bench(run=simulate):
     log = run("loop_filter", deck("loop_filter.sp"))
     found = figures(log, ["y1_pf", "y2_pf", "int1_gm_us", "int2_gm_us", "y1_phase_deg", "y2_phase_deg",
-                          "inband_noise_na", "y1_high_mv", "y1_low_mv", "y2_high_mv", "y2_low_mv"])
+                          "y1_high_mv", "y1_low_mv", "y2_high_mv", "y2_low_mv"])
     for node in ("y1", "y2"):
         if not 80 < found[f"{node}_phase_deg"] < 100:
             raise MeasurementError(f"{node.upper()} is not capacitive at the probe frequency")
-    found["rppd_noise_share_pct"] = rppd_share(noise_totals(log)) * 100
+    noise = run("loop_noise", deck("loop_noise.sp"))
+    found["inband_noise_na"] = figure(noise, "inband_noise_na")
+    found["rppd_noise_share_pct"] = rppd_share(noise_totals(noise)) * 100
     return found
 
 
