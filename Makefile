@@ -97,6 +97,11 @@ spectrum: setup $(MERGED)
 	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/spectrum_runs
 	$(PYTHON) model/spectrum.py build/model/spectrum_runs build/model/spectrum
 
+# datasheet plots from make spectrum and the last sign-off
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) tools/datasheet_plots.py --model build/model/spectrum --signoff build/signoff/seam --out doc
+
 # wall time of every run of the last sign-off
 times:
 	$(PYTHON) tools/bench_times.py

@@ -1,0 +1,425 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    SEAM modulator datasheet
+.. ---------------------------------------------------------------------------
+
+===========================================================
+SEAM current-input continuous-time sigma-delta modulator
+===========================================================
+
+1 Design
+========
+
+SEAM is a second-order, single-bit, continuous-time sigma-delta modulator
+for IHP SG13G2. It converts a differential input current of up to 10 uA
+peak, sampled at 32 MHz, over a 250 kHz band (OSR 64). Both feedback DACs
+are half-delayed return-to-zero exponential DACs. A cap_cmim capacitor is
+precharged to VREFP - VREFN while CLK is high and discharges through rppd
+resistors into the integrator input while CLK is low, with RC = T/10. The
+fed-back charge then depends on the pulse width only through the tail left
+at the end of the pulse, so width jitter of the clock barely moves it
+(J. San Pablo et al., "Continuous-time sigma-delta modulator with
+exponential feedback for reduced jitter sensitivity", sections II and
+III.B).
+
+The block diagram is shown below.
+
+::
+
+              INP/INN (input current)
+                 |
+                 v            x1/4 (current)                i2
+   DAC1 --> [ INTEGRATOR 1 ] -------------> [ INTEGRATOR 2 ] ----> [ COMPARATOR ] --> Q/QB
+   100 uA pk  X1 held by boosted   DAC2 -->  regulated cascodes     preamp, latch      |
+     ^        cascodes, 19 pF      40 uA pk  6.5 pF a leg                              |
+     |        a leg                  ^                                                 v
+     +-------------------------------+----------- [ PHASE GATES ] <--- CLK, RST_N    DOUT
+          PRE while CLK high, FB while CLK low, steered by Q and QB
+   BIAS: 0.65 (VREFP - VREFN) across a 52 k rppd replica, 10 uA units, start-up
+
+Integrator 1 holds its input nodes X1P and X1N near 0.36 V with boosted
+cascodes, so the input current and the DAC1 charge flow into its 19 pF
+legs. Its output transconductor feeds a quarter of its current into
+integrator 2, which DAC2 also drives. The comparator decides on the rising
+edge of CLK. The phase gates make the precharge (PRE, PREB) and steered
+feedback phases (FB1S, FB1C, FB2S, FB2C) of both DACs from CLK, with a
+handshake that keeps them apart, and capture DOUT on the falling edge of
+CLK. Q = 1 when the loop filter output is positive, and both DACs then take
+charge out of X+, so a DC input u (in full scale) gives a ones density of
+(1 + u)/2 and decodes as 2p - 1.
+
+The DAC switches, both DAC capacitors and resistors and the integrator 1
+input current sources are drawn as one core in common centroid
+(`layout/seam_core.py`). The other blocks are schematics.
+
+2 Ports
+=======
+
+The ports of the subcircuit seam (circuits/seam.spice) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply and ground
+   * - VREFP, VREFN
+     - input
+     - DAC references, 0.9 V and 0.1 V, each through 100 ohm in the
+       testbenches
+   * - INP, INN
+     - input
+     - differential input current, sunk from INN and sourced into INP for a
+       positive input; the testbenches load each with 1 Mohm and 2 pF
+   * - CLK
+     - input
+     - 32 MHz clock, 50% duty; DAC precharge while high, feedback while low
+   * - RST_N
+     - input
+     - active-low reset; release is taken on the next rising CLK
+   * - DOUT
+     - output
+     - bitstream, valid from each falling CLK edge to the next
+
+3 Operating conditions
+======================
+
+The conditions under which the figures of section 4 were simulated are
+listed below. The corners are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.20
+     - 27
+   * - ss_cold
+     - slow
+     - worst case
+     - 1.08
+     - -40
+   * - ss_hot
+     - slow
+     - worst case
+     - 1.08
+     - 105
+   * - ff_hot
+     - fast
+     - best case
+     - 1.32
+     - 105
+
+4 Results
+=========
+
+The figures below come from run CI-9858466 (``bash .ci/run`` in a fresh
+clone of commit 9858466, 2026-12-22), which signed off both
+configurations with SIGNOFF PASS. The column "Kind" says what was
+simulated. "Extracted" means that the drawn core (both DACs and the
+integrator 1 sources) was simulated from its extraction with the other
+blocks as schematics, "schematic" that the block or the whole modulator
+was simulated from its schematics with the core extracted, and "model"
+that the real-number model ran with the parameters that the same run
+measured on the transistors at that corner. Offsets and the DAC1
+mismatch are the mean plus and minus 3 sigma of 30 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Kind
+   * - Input offset (% FS)
+     - +-8 (+-4 stretch)
+     - -2.04 / +2.02
+     - -1.77 / +1.78
+     - -1.60 / +1.58
+     - -2.39 / +2.34
+     - schematic
+   * - DAC1 charge mismatch (%)
+     - +-0.2
+     - -0.126 / +0.160
+     -
+     -
+     -
+     - extracted
+   * - DAC1 charge change per 1% width, core alone (%)
+     - 0.15
+     - 0.051
+     - 0.093
+     - 0.091
+     - 0.027
+     - extracted
+   * - DAC1 charge change per 1% width, in the modulator (%)
+     - 0.15
+     - 0.055
+     - 0.089
+     - 0.091
+     - 0.037
+     - extracted
+   * - DAC2 charge change per 1% width (%)
+     - 0.15
+     - 0.029
+     - 0.104
+     - 0.088
+     - 0.004
+     - extracted
+   * - Integrator 1 DC gain (dB)
+     - 40 min.
+     - 62.8
+     - 64.7
+     - 55.6
+     - 58.9
+     - schematic
+   * - Integrator 2 DC gain (dB)
+     - 40 min.
+     - 56.6
+     - 49.8
+     - 49.6
+     - 50.7
+     - schematic
+   * - Peak SNDR, -6 dBFS, 1% width jitter (dB)
+     - 56 min.
+     - 64.4
+     - 63.9
+     - 62.3
+     - 62.6
+     - model
+   * - SNDR loss, 0% to 3% width jitter (dB)
+     - 1 (stretch)
+     - 2.28
+     - 4.72
+     - 5.69
+     - -0.10
+     - model
+   * - Power at 1.2 V, 27 C, supply and references (mW)
+     - 1.5
+     - 0.975
+     -
+     -
+     -
+     - schematic
+   * - Tracking error of the decoded means at -0.5, 0, +0.5 FS (% FS)
+     - 2
+     - 0.159
+     - 0.134
+     - 0.159
+     - 0.195
+     - schematic
+   * - Model against transistors, decoded means (% FS)
+     - 2
+     - 0.098
+     - 0.073
+     - 0.024
+     - 0.110
+     - model and schematic
+   * - Full scale, DAC1 charge a period at DC over T (uA)
+     -
+     - 11.26
+     - 12.09
+     - 12.09
+     - 10.33
+     - schematic
+   * - Input noise in band, 1 kHz to 250 kHz (nA rms)
+     -
+     - 2.17
+     - 1.91
+     - 2.25
+     - 2.41
+     - schematic, .noise
+   * - CMFB 1 phase margin (deg)
+     - 45 min.
+     - 64.0
+     - 70.0
+     - 70.7
+     - 60.5
+     - schematic
+   * - CMFB 2 phase margin (deg)
+     - 45 min.
+     - 63.0
+     - 69.5
+     - 70.8
+     - 60.7
+     - schematic
+   * - Bias loop phase margin (deg)
+     - 45 min.
+     - 79.4
+     - 90.3
+     - 77.9
+     - 68.3
+     - schematic
+   * - Start-up current, ramped over on-state start
+     - 0.95 to 1.05
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - schematic
+   * - Start-up settling (us)
+     - 10
+     - 0.64
+     - 3.25
+     - 2.42
+     - 0
+     - schematic
+   * - Phase non-overlap at the switch gates (ns)
+     -
+     - 0.52 to 0.58
+     - 0.83 to 0.94
+     - 0.84 to 0.94
+     - 0.38 to 0.42
+     - schematic
+
+Full scale follows cap_cmim, so the absolute gain moves by up to 8% from
+tt across the corners and is left to the system calibration, like the
+offset. The SNDR loss with jitter is missed at three corners and is
+discussed in section 6.
+
+The phase logic is judged once, in Icarus with the kit's cell models and
+in the kit's OpenROAD flow, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Limit
+     - Figure
+   * - Logic testbench failures, reset test included
+     - 0
+     - 0 of 33866 checks
+   * - Setup slack at the slow and fast Liberty corners, 5% derate (ns)
+     - 0 min.
+     - +0.039
+   * - Hold slack at the slow and fast Liberty corners, 5% derate (ns)
+     - 0 min.
+     - +0.006
+   * - Detailed-route violations
+     - 0
+     - 0
+
+The setup and hold slacks hold every pair of phase outputs between 0.3 ns
+and 1 ns apart, with the DAC switch gates as their loads.
+
+5 Overload
+==========
+
+A second-order single-bit loop is stable only below full scale. The model
+of each corner, with the parameters of run CI-9858466, was run at DC
+inputs from 0.8 FS to 1.2 FS for 8192 periods each, with its noise and 1%
+width jitter (``model/overload.py``, record in doc/overload.md). The
+largest input at which neither integrator reached the swing its circuit
+holds, and the time to recover from 1.2 FS held for 2048 periods to 0.5
+FS, are listed below (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest stable DC input (FS)
+     - Largest stable DC input (uA)
+     - Recovery (periods)
+     - Recovery (us)
+   * - tt
+     - 0.93
+     - 10.5
+     - 27
+     - 0.84
+   * - ss_cold
+     - 0.93
+     - 11.2
+     - 19
+     - 0.59
+   * - ss_hot
+     - 0.95
+     - 11.5
+     - 23
+     - 0.72
+   * - ff_hot
+     - 0.93
+     - 9.6
+     - 32
+     - 1.00
+
+At ff_hot the stable range ends at 9.6 uA, below the 10 uA peak that the
+transducers can deliver. Inputs above it must be limited before the
+modulator or recovered from as above.
+
+6 Limits of the estimates
+=========================
+
+The noise estimate comes from a .noise run of the loop filter with the
+clock parked and reset asserted, with each DAC standing as the resistor
+1/(f C) that it presents at X. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the noise of the clocked circuit
+is an estimate. The model adds it as a seeded Gaussian charge a period,
+white over the band. Flicker noise is part of the .noise total but is not
+shaped in the model, so readings much slower than 1 kHz will see more
+noise than the model gives.
+
+Jitter enters the model as width jitter only. Each period's pulse width
+is drawn from a seeded Gaussian with the stated RMS share of the nominal
+width, and the charge follows the width slope that the pulse_width
+testbench measured at the corner. Jitter of the decision instant and of
+the precharge is not modelled.
+
+The SNDR figures and the jitter loss rest on one noise seed and one
+jitter seed each. The loss of -0.10 dB at ff_hot, where the width slope
+is smallest, is a single draw and not a gain from jitter. The loss grows
+with the width slope, which follows RC as rppd and cap_cmim spread over
+the corners, so the 1 dB stretch limit is missed at the three corners
+with the largest slopes.
+
+The transistor figures use the schematic's estimated wire loads for every
+block except the drawn core and the phase gates, whose inner nets carry
+the routed capacitance of the flow's layout.
+
+7 Curves
+========
+
+The curves below are written by ``tools/datasheet_plots.py`` (``make
+datasheet``) from the model runs of ``make spectrum`` on the parameters of
+run CI-9858466 and from the conversion runs of CI-9858466.
+
+The output spectrum at -6 dBFS with 1% width jitter, 2^16 points at tt
+(model), shows the tone and the second-order noise shaping above the
+250 kHz band.
+
+.. image:: datasheet_spectrum.png
+
+SNDR against input level peaks at 63.8 dB to 66.1 dB over the corners
+near -4 dBFS and falls at 0 dBFS, where the loop overloads (model).
+
+.. image:: datasheet_sndr_level.png
+
+SNDR against width jitter at tt compares the exponential DAC with a
+rectangular DAC of the same charge (model). At 1% jitter the exponential
+DAC loses under 1 dB, the rectangular one about 14 dB.
+
+.. image:: datasheet_sndr_jitter.png
+
+The DC transfer gives the model at tt as a line and the decoded means of
+the transistor runs at every corner as points. The model rails beyond
+0.93 FS (section 5).
+
+.. image:: datasheet_dc_transfer.png
+
+The drawn core, 148.6 um by 346.1 um, with both DACs and the integrator 1
+sources in common centroid, passes the kit's DRC deck and matches its
+schematic in LVS (30 devices, 18 ports).
+
+.. image:: seam_core.png
