@@ -11,15 +11,18 @@ SEAM design review findings
 
 The plan was reviewed before any circuit was drawn, by reading and by
 arithmetic on ideal loop equations. A second reading of the plan and the
-specification added case S1, and a second round on the plan's sections on
-the measured first cut and the drawn core added R14 and R15. The table
+specification added case S1, a second round on the plan's sections on
+the measured first cut and the drawn core added R14 and R15, and a
+reading of the model and logic sections added R16 and R17. The table
 below keeps each failing case, its severity, the fix or the reason for
 none, and the testbench or run that now covers it. Unless a row says
 otherwise, its figures come from run CI-2b1fee0 (``bash .ci/run`` in a
 fresh clone of commit 2b1fee0), in which every modulator testbench
 simulates the extracted seam_core with the other blocks as schematics.
-The last run, CI-8b32f28, whose tables are in the README, gave the same
-row figures on the same circuits.
+CI-8b32f28 gave the same row figures on the same circuits. The phase
+gates were resized at commit fea3d2d, and run CI-9858466, whose tables are
+in the README, repeats every row on them. Where a row below gives a figure
+of that run, it names the run.
 
 .. list-table::
    :header-rows: 1
@@ -82,11 +85,15 @@ row figures on the same circuits.
      - Full scale is 9 uA at cap bcs while the transducer gives 10 uA, and a
        second-order 1-bit loop is stable only to about 0.9 FS.
      - medium
-     - None within the specification's numbers. The datasheet will give the
+     - None within the specification's numbers. The datasheet gives the
        largest stable input at each corner.
-     - Not built yet: the model's overload sweep (listed in signoff/pending).
-       Held in reset with an input on, integrator 1 saturates and takes about
-       60 periods to recover (design note on the conversion start).
+     - model/overload.py on the model bench runs of commit 9858466
+       (doc/overload.md, as ``make overload`` writes it): the model is
+       stable up to 0.93 FS at tt, ss_cold and ff_hot and 0.95 FS at ss_hot
+       (9.6 uA at ff_hot, 10.5 uA to 11.5 uA elsewhere), and recovers from
+       1.2 FS in 19 to 32 periods. The datasheet gives the same table. Held in reset with an input on, the
+       transistor integrator 1 saturates and takes about 60 periods to
+       recover (design note on the conversion start).
    * - R7
      - The plan's polarity gave a decode of -0.5 at +0.5 FS.
      - medium
@@ -168,6 +175,37 @@ row figures on the same circuits.
      - medium
      - The gain bench puts those resistances across X1 and X2.
      - Bench integrator with rdac1 and rdac2 at every corner.
+   * - R16
+     - The flow's setup and hold rows read only the flop that samples Q, so
+       they stay positive for any non-overlap time, even an overlap, while
+       an overlap of 0.1 ns feeds about 3% of full scale from VREFP into X1.
+     - medium
+     - The flow script times every pair of phase outputs both ways (at least
+       0.3 ns, at most 1 ns) with the switch gates as loads, gives Q the
+       comparator's slow decision time, breaks the handshake loop at each of
+       its pins in turn, keeps every cell and fails if the routed cells
+       differ from circuits/phase_gates.spice.
+     - Rows logic_setup_slack and logic_hold_slack, bench flow. In
+       CI-9858466 every pair reads 0.306 ns to 0.961 ns between the two
+       Liberty corners with their derates, so hold slack +0.006 ns and setup
+       slack +0.039 ns (design note on the non-overlap timing). Scratch
+       copies: with two of the three delay buffers removed the smallest gap
+       read 0.067 ns less, against 0.080 ns for the buffers and their wires
+       in the path report; with PRE and FB1S swapped the script finds no
+       bound and fails. phase_timing with the routed wire loads: 0.342 ns at
+       ff, 1.32 V, -40 C and 0.855 ns at ss, 1.08 V, 125 C.
+   * - R17
+     - A charge law Q0 (1 - exp(-w/RC)) with one RC cannot give both the
+       charge and its width slope once the discharge has two poles, and the
+       1% jitter term then comes out 4 dB optimistic or pessimistic.
+     - medium
+     - The model takes the width slope of each DAC at the corner from the
+       pulse_width testbench, and its exponential only interpolates around
+       it (doc/model.rst, section 3).
+     - Bench model prints width_slope_dac1_pct beside the pulse_width figure
+       at every corner. In CI-9858466 the model used 0.055, 0.089, 0.091 and
+       0.037 (tt, ss_cold, ss_hot, ff_hot), the figures of row width_dac1 in
+       the same run, and agreed with the transistors within 0.110% FS.
 
 2 Repairs of the first cut
 ==========================
@@ -234,10 +272,12 @@ figures come from the same run as section 1.
      - Reset released through a kit flip-flop on CLK rising; a kit buffer in
        the handshake holds t_no over 0.3 ns at ff, 1.32 V, -40 C (design note
        on the reset runt).
-     - Bench phase_timing (not a row): t_no 0.332 ns to 0.863 ns over the
-       locked corners, 0.308 ns at ff, 1.32 V, -40 C, runt 0. The conversion
-       runs of CI-ac46e42 read t_no of 0.349 ns to 0.916 ns over the locked
-       corners (printed, not gated; design note on goals).
+     - Bench phase_timing (not a row) on the gates of commit 2b1fee0: t_no
+       0.332 ns to 0.863 ns over the locked corners, 0.308 ns at ff, 1.32 V,
+       -40 C, runt 0. On the resized gates of commit 9858466 (R16): 0.369 ns
+       to 0.855 ns, runt 0, no overlap, and the conversion runs of
+       CI-9858466 read 0.378 ns to 0.939 ns (printed, not gated; design note
+       on goals).
    * - C8
      - Comparator kickback of about 74 mV at ff_hot.
      - low

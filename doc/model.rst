@@ -94,9 +94,12 @@ kept between runs or shared with another bench.
    * - Node resistance at Y1 and Y2
      - integrator
      - y1_node_mohm, y2_node_mohm
-   * - C and gm of each integrator, swing held, input noise
+   * - C and gm of each integrator, swing held
      - loop_filter
-     - y1_pf, y2_pf, int1_gm_us, int2_gm_us, y*_high_mv, y*_low_mv, inband_noise_na
+     - y1_pf, y2_pf, int1_gm_us, int2_gm_us, y*_high_mv, y*_low_mv
+   * - Input noise
+     - loop_noise
+     - inband_noise_na, rppd_noise_share_pct
    * - Comparator offset
      - comparator_offset
      - comparator_offset_na
@@ -119,7 +122,9 @@ each integrator holds, read from DC sweeps as the Y level at which the slope
 has fallen to 5% of its peak.
 
 The noise of a clocked circuit is estimated here from .noise, with the clock
-parked and the DACs in reset. The loop_filter testbench integrates the
+parked and the DACs in reset. The loop_noise testbench, which shares the
+circuit of loop_filter (benches/loop_fixture.spice) and runs on Sparse
+because KLU has no .noise, integrates the
 input-referred current from 1 kHz to 250 kHz, including the resistors that
 stand for the DAC loading (their 4kT f C is the DAC's kT/C noise). The model
 adds it as a seeded Gaussian input charge a period with the same in-band

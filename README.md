@@ -19,69 +19,88 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-8b32f28: `bash .ci/run` with `CI=true` in a fresh clone of commit 8b32f28, on 2026-12-22 (8 cores, 1239 s in all). It ended SIGNOFF OPEN: every row that has a bench is met at every corner, both planted circuit faults are caught, and the model and logic rows wait in `signoff/pending` for the behavioural model and the phase logic. The runs before it on the same circuits, CI-ac46e42 (empty HOME and a bare environment) and CI-02fa1f1, gave the same row figures. CI-02fa1f1 failed only on two goals that signoff cannot read (design note on goals).
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-9858466: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 9858466, on 2026-12-22 (8 cores, 1910 s for `make test`). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, and all five planted faults are caught. The stretch row jitter_loss is missed at three corners; signoff prints it and does not gate it, and it is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Offset, 3 sigma of 30 samples (% FS) | within +-8 | -2.04 / +2.02 | -1.77 / +1.78 | -1.60 / +1.58 | -2.39 / +2.34 | met |
 | Offset, stretch (% FS) | within +-4 | as above | | | | met (stretch) |
-| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.152 / +0.158 | | | | met |
-| DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.052 | 0.090 | 0.090 | 0.045 | met |
+| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.126 / +0.160 | | | | met |
+| DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.055 | 0.089 | 0.091 | 0.037 | met |
 | DAC1 charge change per 1% width, core alone, extracted (%) | at most 0.15 | 0.051 | 0.093 | 0.091 | 0.027 | met |
-| DAC2 charge change per 1% width (%) | at most 0.15 | 0.028 | 0.104 | 0.086 | 0.004 | met |
+| DAC2 charge change per 1% width (%) | at most 0.15 | 0.029 | 0.104 | 0.088 | 0.004 | met |
 | Integrator 1 DC gain (dB) | at least 40 | 62.8 | 64.7 | 55.6 | 58.9 | met |
 | Integrator 2 DC gain (dB) | at least 40 | 56.6 | 49.8 | 49.6 | 50.7 | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.973 | | | | met |
-| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.147 | 0.122 | 0.134 | 0.159 | met |
+| Peak SNDR at -6 dBFS, 1% width jitter, noise from .noise (dB, model) | at least 56 | 64.4 | 63.9 | 62.3 | 62.6 | met |
+| SNDR loss from 0% to 3% width jitter (dB, model) | at most 1 | 2.28 | 4.72 | 5.69 | -0.10 | missed (stretch) |
+| Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.975 | | | | met |
+| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.159 | 0.134 | 0.159 | 0.195 | met |
+| Model against transistors, decoded means (% FS) | at most 2 | 0.098 | 0.073 | 0.024 | 0.110 | met |
 | CMFB 1 phase margin (deg) | at least 45 | 64.0 | 70.0 | 70.7 | 60.5 | met |
 | CMFB 2 phase margin (deg) | at least 45 | 63.0 | 69.5 | 70.8 | 60.7 | met |
 | Bias loop phase margin (deg) | at least 45 | 79.4 | 90.3 | 77.9 | 68.3 | met |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | Start-up settling (us) | at most 10 | 0.64 | 3.25 | 2.42 | 0 | met |
-| Peak SNDR, jitter loss, model agreement | | | | | | not built, pending |
-| Logic bench and flow rows | | | | | | not built, pending |
+
+The phase logic's rows are judged once, in Icarus and in the kit's OpenROAD flow, as listed below.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Logic bench failures, reset test included | 0 | 0 | met |
+| Logic bench checks | at least 100 | 33866 | met |
+| Setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.039 | met |
+| Hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.006 | met |
+| Detailed-route violations | 0 | 0 | met |
+
+The hold and setup slacks are the non-overlap of each pair of phase outputs against 0.3 ns and 1 ns, timed from the last pin that the off and on paths share. Their margins are small because that window is close to what static gates hold between the two Liberty corners (design note on the non-overlap timing). The flip-flops alone have 14.6 ns of setup and 15.8 ns of hold slack.
 
 The same run printed the figures below for the design review. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Full scale (uA) | 11.27 | 12.09 | 12.09 | 10.34 |
-| Ones density at +0.5 FS | 0.751 | 0.748 | 0.751 | 0.751 |
+| Full scale (uA) | 11.26 | 12.09 | 12.09 | 10.33 |
+| Ones density at +0.5 FS | 0.748 | 0.748 | 0.751 | 0.751 |
 | DOUT bits against DAC1 phase, errors | 0 | 0 | 0 | 0 |
-| Largest Y1 excursion a leg (mV) | 46.7 | 50.8 | 47.7 | 50.1 |
-| Largest X1 excursion during a pulse (mV) | 11.9 | 9.9 | 11.4 | 14.3 |
-| Smallest V_ds - V_dsat in the integrator 1 stack and boosters (mV) | 52.1, xcore.xmp1p | 34.4, xint1.xmcp | 20.3, xcore.xmp1n | 32.9, xcore.xmp1p |
-| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 88.7 | 76.8 | 84.6 | 100.7 |
+| Largest Y1 excursion a leg (mV) | 46.6 | 51.0 | 47.1 | 49.5 |
+| Model state extremes, Y1 / Y2 at -6 dBFS (mV), against the swing held | 45.6 / 46.9 of 204 / 189 | 44.4 / 46.5 of 138 / 173 | 47.4 / 42.0 of 172 / 162 | 47.0 / 53.8 of 257 / 198 |
+| Largest X1 excursion during a pulse (mV) | 12.0 | 10.0 | 11.4 | 14.3 |
+| Smallest V_ds - V_dsat in the integrator 1 stack and boosters (mV) | 52.2, xcore.xmp1p | 34.2, xint1.xmcn | 20.3, xcore.xmp1n | 33.0, xcore.xmp1p |
+| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 88.7 | 74.7 | 84.7 | 100.7 |
 | Booster phase margin, differential / common mode (deg) | 72.9 / 89.9 | 72.3 / 85.3 | 75.6 / 90.8 | 73.0 / 89.3 |
 | X1P - X1N at rest, mean / sigma of 30 samples (mV) | -0.013 / 0.181 | | | |
-| Charge after the same sign against after the other (%) | 0.99 (mean of 30 samples) | | | |
-| Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.99 (smallest of 30 samples) | | | |
-| Phase non-overlap t_no at the DAC switch gates (ns) | 0.478 to 0.544 | 0.782 to 0.916 | 0.768 to 0.880 | 0.349 to 0.377 |
+| Charge after the same sign against after the other (%) | 1.03 (mean of 30 samples) | | | |
+| Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.92 (smallest of 30 samples) | | | |
+| Phase non-overlap t_no at the DAC switch gates (ns) | 0.523 to 0.585 | 0.829 to 0.939 | 0.841 to 0.939 | 0.378 to 0.415 |
+| Input noise in band, from .noise (nA rms) | 2.17 | 1.91 | 2.25 | 2.41 |
+| Width slope the model used, DAC1 (% a 1% width change) | 0.055 | 0.089 | 0.091 | 0.037 |
 
-The rppd share at the other corners, from single runs without mismatch of the same circuits, was 90.96% at ss_cold, 91.45% at ss_hot and 86.8% at ff_hot. The conversion command reads t_no from its own runs, with the real comparator and DAC loads. No gate holds it, because signoff's goals bound only the rows' figures. The phase_timing testbench, which no row runs, also sweeps the release of reset around a clock edge. Run at commit 2b1fee0 with `signoff sim`, it gave no runt pulse and no overlap at the locked corners, and `make crossings` gave none at the crossings.
+The conversion command reads t_no from its own runs, with the real comparator and DAC loads. No gate holds it, because signoff's goals bound only the rows' figures. The phase_timing testbench, which no row runs, also sweeps the release of reset around a clock edge. Run at commit 9858466 with `signoff sim` at the four locked corners, it gave t_no of 0.369 ns to 0.855 ns, no runt pulse and no overlap. The jitter loss rests on one noise and jitter seed, and at ff_hot, where the width slope is smallest, that seed's 3% run came out 0.1 dB better than its 0% run.
 
-The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, beside -0.152% to +0.158% and -2.04% to +2.02% from the 30 samples above. `make crossings` ran the short testbenches at five corners between the locked ones, and every row was met there (doc/crossings.md).
+The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` ran the short testbenches at five corners between the locked ones on those gates too, and every row was met there (doc/crossings.md).
 
 The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 18 ports). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-8b32f28 is given below, from `make times` (each ngspice process runs on one core, and the conversion command runs its three inputs side by side). The sign-off runs took 121.3 core-minutes in all, and the whole of CI 1239 s on 8 cores.
+The wall time of each sign-off run in CI-9858466 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, and the model and conversion commands run their parameter testbenches on three threads). The sign-off runs took 150.8 core-minutes in all, and `make test` 1910 s on 8 cores, over the 30 minutes that CI aims at.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 632 s | 637 s | 601 s | 585 s |
-| dac1 | 2550 s (30 runs) |  |  |  |
-| integrator | 3 s | 2 s | 2 s | 2 s |
-| offset | 463 s (30 runs) | 397 s (30 runs) | 336 s (30 runs) | 335 s (30 runs) |
-| power | 120 s |  |  |  |
-| pulse_width | 116 s | 119 s | 115 s | 124 s |
-| stability | 19 s | 19 s | 17 s | 16 s |
-| startup | 16 s | 21 s | 17 s | 16 s |
+| conversion | 853 s | 798 s | 770 s | 751 s |
+| dac1 | 2327 s (30 runs) |  |  |  |
+| flow | 56 s |  |  |  |
+| integrator | 2 s | 2 s | 2 s | 2 s |
+| logic | 0 s |  |  |  |
+| model | 319 s | 298 s | 290 s | 292 s |
+| offset | 299 s (30 runs) | 312 s (30 runs) | 285 s (30 runs) | 296 s (30 runs) |
+| power | 202 s |  |  |  |
+| pulse_width | 187 s | 161 s | 217 s | 215 s |
+| stability | 14 s | 15 s | 13 s | 12 s |
+| startup | 15 s | 16 s | 14 s | 13 s |
 
 ## 2 Use
 
-`make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints each decoded value as its run ends (8 minutes in a fresh clone on 8 cores). Until the behavioural model is built, the model_agreement row of that bench is reported as not measured, so `make` ends with an error after printing the figures. `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
+`make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner and prints each decoded value as its run ends, followed by the model's decoded values and their agreement with the transistors. `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
 Other targets, which CI does not run:
 
@@ -92,6 +111,11 @@ Other targets, which CI does not run:
 | `make crossings` | runs the short testbenches at the corners between the locked ones and writes `doc/crossings.md` |
 | `make mismatch300` | runs dac1 and offset at tt with 300 mismatch samples into `build/mismatch300.txt` |
 | `make times` | prints the wall time of every run of the last sign-off |
+| `make logic` | runs the phase logic's Icarus testbench and reset test |
+| `make flow` | runs the phase gates through the kit's OpenROAD flow and prints the routed timing |
+| `make overload` | runs the model bench at the four corners, then the model from 0.8 FS to 1.2 FS, into `doc/overload.md` |
+| `make spectrum` | the same model bench runs, then long spectra, SNDR against level and jitter and the DC transfer as CSV in `build/model/spectrum` |
+| `make datasheet` | the datasheet's plots in `doc/`, from `make spectrum` and the last sign-off (`tools/datasheet_plots.py`) |
 
 The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) checks that the tools are installed and runs `make test`.
 
@@ -102,10 +126,13 @@ The project is laid out as follows.
 | Path | Content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and `seam.spice`, which wires them |
-| benches/ | ngspice testbenches and the command testbench `conversion.py` |
-| seam/ | Python measurement code: readers, sinc2 decode, charge, spectrum |
+| benches/ | ngspice testbenches and the command testbenches `conversion.py`, `model.py` and `logic.py` |
+| seam/ | Python measurement code: readers, sinc2 decode, charge, spectrum, model parameters |
+| model/ | the real-number SystemVerilog model and its Icarus testbench, with the overload and spectrum scripts |
+| rtl/, tb/ | the phase gates as a netlist of kit cells, and their Icarus testbench and reset test |
+| flow/ | the ORFS configuration, constraints and routed timing script of the phase gates |
 | tests/ | pytest tests, the project's own cases in `tests/cases/`, planted faults in `tests/faults/` |
 | layout/ | `seam_core.py`, the klayout.db script that draws the core, and `plot_core.py`, which writes `doc/seam_core.png` |
 | signoff/ | `seam.toml` and `seam_core.toml` with their locked limits, and the list of open items, `pending` |
-| doc/ | design review table, the integrator 1 input stage plan, the crossings table, design notes and the core's picture |
-| tools/ | bench times of the last sign-off, the finger merge, the extraction and crossings configurations |
+| doc/ | datasheet with its plots, design review table, model description, the integrator 1 input stage plan, the crossings and overload tables, design notes and the core's picture |
+| tools/ | bench times of the last sign-off, the finger merge, the extraction and crossings configurations, the datasheet plots |
