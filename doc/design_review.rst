@@ -406,10 +406,11 @@ and a sigma of 0.050%, so the row keeps a margin of 25% at 3 sigma.
 stability, startup, pulse_width, dac1 and phase_timing) at the corners
 between the locked ones and writes doc/crossings.md. An earlier run gave
 t_no of 0.296 ns at ff, 1.32 V, -40 C, under the plan's 0.3 ns, so a kit
-buffer was added to the phase gates' handshake. The table now in the
-project was made from commit 72ac32d, with that buffer and the 12.2 pF X1
-capacitor. Every row is met at every crossing, and it also lists the
-figures that no row judges. The smallest t_no is 0.308 ns (ff, 1.32 V,
--40 C), no reset release gives a runt or an overlap, the smallest rppd
-share is 86.5% (ss transistors with bcs passives at 105 C), and the
-booster loops keep at least 69.6 deg.
+buffer was added to the phase gates' handshake. The table was made again
+from commit 9858466, with the phase gates resized for the flow's timing
+(R16) and the wire loads of their routed layout. Every row is met at every
+crossing, and it also lists the figures that no row judges. The smallest
+t_no is 0.342 ns (ff, 1.32 V, -40 C) and the largest 0.856 ns, no reset
+release gives a runt or an overlap, the smallest rppd share is 86.3%
+(ss transistors with bcs passives at 105 C), and the booster loops keep at
+least 69.6 deg.

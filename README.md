@@ -76,7 +76,7 @@ The same run printed the figures below for the design review. Full scale is the 
 
 The conversion command reads t_no from its own runs, with the real comparator and DAC loads. No gate holds it, because signoff's goals bound only the rows' figures. The phase_timing testbench, which no row runs, also sweeps the release of reset around a clock edge. Run at commit 9858466 with `signoff sim` at the four locked corners, it gave t_no of 0.369 ns to 0.855 ns, no runt pulse and no overlap. The jitter loss rests on one noise and jitter seed, and at ff_hot, where the width slope is smallest, that seed's 3% run came out 0.1 dB better than its 0% run.
 
-The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` ran the short testbenches at five corners between the locked ones on those gates too, and every row was met there (doc/crossings.md).
+The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` at commit 9858466 ran the short testbenches at five corners between the locked ones, and every row was met there, with t_no of 0.342 ns to 0.856 ns and no runt or overlap at reset release (doc/crossings.md).
 
 The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 18 ports). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
