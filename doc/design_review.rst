@@ -371,7 +371,9 @@ what was done about each are below.
 
 ``make mismatch300`` runs the dac1 and offset testbenches at tt with 300
 mismatch samples. The figures below set them beside the 30-sample figures
-of the sign-off.
+of the sign-off. Both sets were run on the phase gates before commit
+fea3d2d and were not run again on the resized gates, with which the
+30-sample DAC1 mismatch of CI-9858466 reads -0.126% / +0.160%.
 
 .. list-table::
    :header-rows: 1
