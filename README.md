@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-9858466: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 9858466, on 2026-12-22 (8 cores, 1910 s for `make test`). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, and all five planted faults are caught. The stretch row jitter_loss is missed at three corners; signoff prints it and does not gate it, and it is listed in `signoff/pending`.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-9858466: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 9858466, on 2026-12-22 (8 cores, 1910 s for `make test`). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, and all five planted faults are caught. The stretch row jitter_loss is missed at three corners; signoff prints it and does not gate it, and it is listed in `signoff/pending`. A second clean-clone run, CI-64f8702 (1844 s for `make test`), which adds only documents and the crossings table to the same circuits, gave every row figure identical and SIGNOFF PASS for both configurations.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
