@@ -230,18 +230,9 @@ proc path_points {corner min_max via args} {
 # the shared part adds no spread. The on edge waits for every phase that
 # switches off with it, so each of them gives a bound of its own, and
 # run_flow.py keeps the tightest.
-proc gap_bound {corner which clock_edge first second sensed} {
-    global edge_off edge_on sense
-    if {$which eq "min"} {
-        set on_delay min
-        set off_delay max
-    } else {
-        set on_delay max
-        set off_delay min
-    }
-    set off_points [path_points $corner $off_delay "" -${clock_edge}_from [get_clocks clk] \
-                        -$edge_off($first)_to [get_ports $first]]
-    set on_points [path_points $corner $on_delay $sense($sensed) -${clock_edge}_from [get_clocks clk] \
+proc gap_bound {corner which clock_edge off_points second sensed} {
+    global edge_on sense
+    set on_points [path_points $corner $which $sense($sensed) -${clock_edge}_from [get_clocks clk] \
                        -$edge_on($second)_to [get_ports $second]]
     set common none
     foreach {on_pin on_time} $on_points {off_pin off_time} $off_points {
@@ -255,12 +246,16 @@ proc gap_bound {corner which clock_edge first second sensed} {
     return [expr {([lindex $on_points end] - $on_start) - ([lindex $off_points end] - $off_start)}]
 }
 
+# The off edge is late for the smallest gap and early for the largest.
 foreach {first second clock_edge} $pairs {
-    foreach sensed $together($first) {
-        set name ${first}_${second}:$sensed
-        foreach corner $corners {
-            report_slack gap_min $corner $name [gap_bound $corner min $clock_edge $first $second $sensed]
-            report_slack gap_max $corner $name [gap_bound $corner max $clock_edge $first $second $sensed]
+    foreach corner $corners {
+        foreach which {min max} off_delay {max min} {
+            set off_points [path_points $corner $off_delay "" -${clock_edge}_from [get_clocks clk] \
+                                -$edge_off($first)_to [get_ports $first]]
+            foreach sensed $together($first) {
+                report_slack gap_$which $corner ${first}_${second}:$sensed \
+                    [gap_bound $corner $which $clock_edge $off_points $second $sensed]
+            }
         }
     }
 }
