@@ -48,6 +48,31 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py
 
+# decimation filter through the kit's OpenROAD flow, routed timing, in build/flow_decimator
+.PHONY: flow-decimator flow-decimator-known-answer
+flow-decimator:
+	$(PYTHON) flow/run_decimator.py
+
+# decimator flow figures against known answers, on the last routed run
+DECIMATOR_KNOWN_ANSWER_DIR ?= /tmp/seam_decimator_flow_known_answer
+flow-decimator-known-answer:
+	$(PYTHON) tools/decimator_flow_known_answer.py $(DECIMATOR_KNOWN_ANSWER_DIR)
+
+# comparator offset bench against known offset currents, in a scratch folder
+KNOWN_ANSWER_DIR ?= /tmp/seam_comparator_known_answer
+.PHONY: comparator-known-answer
+comparator-known-answer:
+	$(PYTHON) tools/comparator_known_answer.py $(KNOWN_ANSWER_DIR)
+
+# decimator testbench and reset test in Icarus, against the golden model
+.PHONY: decimator decimator-cases
+decimator:
+	$(PYTHON) benches/decimator.py
+
+# decimator vectors from the model, expected words from the golden model
+decimator-cases:
+	$(PYTHON) tests/cases/make_decimator_cases.py
+
 # drawn core, build/layout/seam_core.gds
 layout:
 	mkdir -p build/layout

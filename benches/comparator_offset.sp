@@ -1,20 +1,20 @@
-* comparator_offset.sp    comparator threshold from a slow input ramp
+* comparator_offset.sp    comparator thresholds by bisection on single decisions
 * ----------------------------------------------------------------------------
 * comparator_offset.sp    comparator offset and hysteresis current
 * ----------------------------------------------------------------------------
 
 .param period = 31.25n
-.param span   = 0.2u
-.param steps  = 40
 
 * ----------------------------------------------------------------------------
 * Supply, clock and reset
 * ----------------------------------------------------------------------------
 
+* Reset ends while CLK is low, so the decision at period 1 is the first to
+* reach Q.
 vdd     vdd   0     {vdd}
 vclk    clk0  0     pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 xclk    ckc   clk0  vdd 0 sg13g2_buf_4
-vrst    rst0  0     pwl(0 0 {1.25*period} 0 {1.25*period+100p} {vdd})
+vrst    rst0  0     pwl(0 0 {0.75*period} 0 {0.75*period+100p} {vdd})
 xrst    rst_n rst0  vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -22,15 +22,14 @@ xrst    rst_n rst0  vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 * Each leg sinks the 20 uA of its output branch. The differential part, more
-* current out of COMPP for positive Y2, ramps from -span to +span over steps
-* periods from period 4 and back down over as many.
-.param up   = {4*period}
-.param top  = {(4+steps)*period}
-.param down = {(4+2*steps)*period}
+* current out of COMPP for positive Y2, holds a preset value for the
+* decisions at periods 0 and 1, then steps to the trial value at period 1.5
+* for the decision at period 2. The control section rewrites both sources
+* before every trial.
 isinkp  compp 0     dc 20u
 isinkn  compn 0     dc 20u
-irampp  compp 0     pwl(0 {-span} {up} {-span} {top} {span} {down} {-span})
-irampn  0     compn pwl(0 {-span} {up} {-span} {top} {span} {down} {-span})
+itrialp compp 0     pwl(0 0 1n 0)
+itrialn 0     compn pwl(0 0 1n 0)
 
 xcomp   vdd 0 compp compn ckc rst_n q qb                                        comparator
 
@@ -40,33 +39,77 @@ cqb     qb    0     45f
 .control
 let period = 31.25e-9
 let span = 0.2e-6
-let steps = 40
-let rate = 2 * span / (steps * period)
-let stop = (5 + 2 * steps) * period
-save v(q) v(qb) v(ckc) v(compp) v(compn) v(vdd)
-tran 0.1n $&stop
+let halvings = 10
+let step_at = 1.5 * period
+let step_end = step_at + 100e-12
+let preset_read = 1.9 * period
+let trial_read = 2.4 * period
+let stop = 2.45 * period
+let failures = 0
+save v(q) v(vdd)
+option noinit
+
+* ----------------------------------------------------------------------------
+* Bisection
+* ----------------------------------------------------------------------------
+
+* The upward threshold is found after a decision low (preset -span), the
+* downward one after a decision high (preset +span), each by halving the
+* span from -span to +span on one decision a trial. Q is read 0.4 periods
+* after each decision. A preset decision that did not reach Q, or a
+* threshold at an end of the span, fails the bench.
+foreach sign -1 1
+  let preset = $sign * span
+  set preset = "$&preset"
+  let below = -span
+  let above = span
+  set below = "$&below"
+  set above = "$&above"
+  repeat $&halvings
+    let trial = ($below + $above) / 2
+    alter @itrialp[pwl] = [ 0 $preset $&step_at $preset $&step_end $&trial ]
+    alter @itrialn[pwl] = [ 0 $preset $&step_at $preset $&step_end $&trial ]
+    tran 0.2n $&stop
+    let trial_na = trial * 1e9
+    print trial_na
+    let half = v(vdd)[0] / 2
+    meas tran q_preset find v(q) at=$&preset_read
+    meas tran q_trial find v(q) at=$&trial_read
+    let failures = failures + ((q_preset gt half) ne ($sign gt 0))
+    if q_trial gt half
+      set above = "$&trial"
+    else
+      set below = "$&trial"
+    end
+    set q_preset = "$&q_preset"
+    destroy $curplot
+  end
+  let threshold = ($below + $above) / 2
+  let width = $above - $below
+  let failures = failures + ($below le -span) + ($above ge span)
+  if $sign lt 0
+    set threshold_up = "$&threshold"
+    set q_early_v = "$q_preset"
+  else
+    set threshold_down = "$&threshold"
+  end
+  set width = "$&width"
+end
 
 * ----------------------------------------------------------------------------
 * Thresholds
 * ----------------------------------------------------------------------------
 
-* Q starts low well below the threshold. The decision that first flips Q is
-* taken at the CLK rising edge before the Q crossing.
-let half = v(vdd)[0] / 2
-let early = 5.9 * period
-meas tran q_early find v(q) at=$&early
-let from_up = 4 * period
-let from_down = (4 + steps) * period
-meas tran q_rise when v(q)=$&half rise=1 from=$&from_up
-meas tran q_fall when v(q)=$&half fall=1 from=$&from_down
-let edge_up = floor(q_rise / period) * period
-let edge_down = floor(q_fall / period) * period
-let threshold_up = -span + rate * (edge_up - 4 * period)
-let threshold_down = span - rate * (edge_down - (4 + steps) * period)
-let q_early_v = q_early
-let comparator_offset_na = (threshold_up + threshold_down) / 2 * 1e9
-let comparator_hysteresis_na = (threshold_up - threshold_down) * 1e9
-let resolution_na = rate * period * 1e9
-print q_early_v comparator_offset_na comparator_hysteresis_na resolution_na
+* Each threshold is the middle of a bracket one resolution wide, so the
+* offset is known to half a resolution and the hysteresis to one.
+if failures gt 0
+  echo comparator_offset failed: a preset decision did not reach Q or a threshold lies at an end of the span
+else
+  let q_early_v = $q_early_v
+  let comparator_offset_na = ($threshold_up + $threshold_down) / 2 * 1e9
+  let comparator_hysteresis_na = ($threshold_up - $threshold_down) * 1e9
+  let resolution_na = $width * 1e9
+  print q_early_v comparator_offset_na comparator_hysteresis_na resolution_na
+end
 .endc
 .end

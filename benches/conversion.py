@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import seam  # noqa: E402
-from seam import model  # noqa: E402
+from seam import decimator_rtl, model  # noqa: E402
 
 PERIOD      = 31.25e-9
 DECIMATION  = 64
@@ -27,6 +27,8 @@ RELEASE     = 1.25
 SETTLE      = 24
 BITS        = 5 * DECIMATION + 1
 INPUTS      = (-0.5, 0.0, 0.5)
+# RATIO code of the decimator run on each bitstream, R = 64
+READING_CODE = 0
 
 # This run is 350 clock periods of the whole circuit, so it trades the
 # short benches' reltol of 1e-4 for 1e-3 and a looser truncation error.
@@ -143,6 +145,7 @@ wrdata input{index}.txt {columns}
     first = RESET + SETTLE
     bits = seam.output_bits(time, wave["dout"], PERIOD, first, BITS, vdd)
     decoded = seam.dc_decode(bits, DECIMATION)
+    words, mismatches = reading(index, time, wave["dout"], vdd)
     errors = seam.polarity_errors(time, bits, wave["fb1s"], wave["fb1c"], PERIOD, first, vdd)
 
     settled = time >= first * PERIOD
@@ -165,8 +168,25 @@ wrdata input{index}.txt {columns}
     return {
         "decoded": decoded, "density": seam.ones_density(bits), "polarity_errors": errors,
         "swing": swing, "excursion": excursion, "margins": margins, "cascode": smallest_cascode,
-        "gaps": gaps,
+        "gaps": gaps, "words": words, "mismatches": mismatches,
     }
+
+
+def reading(index, time, dout, vdd):
+    """Valid decimator words of the whole bitstream from reset release, and the words that differ from the golden model's.
+
+    Edge 0 of the decimator is the first rising CLK edge with RST_N high, at
+    2 T, where DOUT holds the bit of period 1.
+    """
+    stream = seam.output_bits(time, dout, PERIOD, 1, RESET - 1 + SETTLE + BITS, vdd)
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"decimator{index}"
+    rtl = decimator_rtl.rtl_words(stream, READING_CODE, folder)
+    golden = seam.sinc3_words(stream, READING_CODE)
+    mismatches = sum(a != b for a, b in zip(rtl, golden)) + abs(len(rtl) - len(golden))
+    valid = [word for word in rtl if word.valid]
+    if not valid:
+        raise seam.MeasurementError(f"input {index}: the decimator gave no valid word in {len(stream)} bits")
+    return valid, mismatches
 
 
 def kind(device):
@@ -196,6 +216,7 @@ def main():
             index = runs[run]
             results[index] = run.result()
             print(f"decoded_{labels[INPUTS[index]]} = {results[index]['decoded']:.5f}", flush=True)
+            print(f"reading_{labels[INPUTS[index]]} = {seam.fraction(results[index]['words'][-1]):.6f}", flush=True)
         for run in parameter_runs:
             found.update(run.result())
 
@@ -228,6 +249,8 @@ def main():
     gaps = np.concatenate([result["gaps"] for result in results])
     print(f"t_no_min_ns = {np.min(gaps) * 1e9:.4f}")
     print(f"t_no_max_ns = {np.max(gaps) * 1e9:.4f}")
+    print(f"decimator_words = {sum(len(result['words']) for result in results)}")
+    print(f"decimator_mismatches = {sum(result['mismatches'] for result in results)}")
     print(f"model_error_pct = {model_error * 100:.4f}")
     print(f"model_worst_input_fs = {INPUTS[model_worst]:.2f}")
 

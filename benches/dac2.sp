@@ -14,7 +14,7 @@ itrim2  x2n   x2p   dc {trim2}
 let period = 31.25e-9
 let first = 6
 let count = 8
-save i(vx2p) i(vx2n) v(x2p) v(x2n) v(fb2s) v(fb2c)
+save i(vx2p) i(vx2n) i(vx1p) i(vx1n) v(x2p) v(x2n) v(fb2s) v(fb2c)
 +    v(xint1.y1p) v(xint1.y1n) v(xint2.y2p) v(xint2.y2n)
 
 * ----------------------------------------------------------------------------
@@ -59,13 +59,17 @@ reset
 tran 0.2n 460n
 set active_plot = $curplot
 let id = (i(vx2p) - i(vx2n)) / 2
+let id1 = (i(vx1p) - i(vx1n)) / 2
 let active = vector(count)
+let active1 = vector(count)
 let k = 0
 while k < count
   let start = (first + k + 0.5) * period
   let stop = start + period
   meas tran window integ id from=$&start to=$&stop
+  meas tran window1 integ id1 from=$&start to=$&stop
   let active[k] = window
+  let active1[k] = window1
   let k = k + 1
 end
 let y2 = (v(xint2.y2p) - v(xint2.y2n)) / 2
@@ -82,13 +86,17 @@ alterparam parked = 1
 reset
 tran 0.2n 460n
 let jd = (i(vx2p) - i(vx2n)) / 2
+let jd1 = (i(vx1p) - i(vx1n)) / 2
 let rest = vector(count)
+let rest1 = vector(count)
 let k = 0
 while k < count
   let start = (first + k + 0.5) * period
   let stop = start + period
   meas tran parked_window integ jd from=$&start to=$&stop
+  meas tran parked_window1 integ jd1 from=$&start to=$&stop
   let rest[k] = parked_window
+  let rest1[k] = parked_window1
   let k = k + 1
 end
 
@@ -111,5 +119,21 @@ let dac2_charge_fc = (plus - minus) / 2
 let y2_low_mv = {$active_plot}.y2_low * 1e3
 let y2_high_mv = {$active_plot}.y2_high * 1e3
 print dac2_charge_fc y2_low_mv y2_high_mv
+
+* DAC1 fires in the same periods, so its charge here gives the loop
+* coefficient of DAC2 without a second run.
+let charge1 = ({$active_plot}.active1 - rest1) * 1e15
+let signed1 = vector(count)
+let signed1[0] = charge1[0]
+let signed1[1] = -charge1[1]
+let signed1[2] = -charge1[2]
+let signed1[3] = charge1[3]
+let signed1[4] = charge1[4]
+let signed1[5] = -charge1[5]
+let signed1[6] = -charge1[6]
+let signed1[7] = charge1[7]
+let dac1_same_run_fc = mean(signed1)
+let dac2_ratio = dac2_charge_fc / dac1_same_run_fc
+print dac1_same_run_fc dac2_ratio
 .endc
 .end

@@ -4,17 +4,37 @@
 # ----------------------------------------------------------------------------
 
 import os
+import random
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from seam.icarus import BenchError, require_tools, run, tally  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
-DESIGN     = ["rtl/phase_gates.sv", "model/seam_model.sv"]
-CELL_DELAY = 0.02
+DESIGN       = ["rtl/phase_gates.sv", "model/seam_model.sv"]
+CELL_DELAY   = 0.02           # ns, every cell output in the first run
+EQUAL_SETTLE = 0.5            # ns, inputs still before the first run checks
+DRAWN        = (0.01, 0.1)    # ns, each instance's delay in the seeded runs
+DRIVER_LOAD  = 1.0            # ns, added to one DAC's drivers in a seeded run
+SEEDS        = [1, 2, 3]
+
+# The two halves of the steering are mirror images, each cell with the load
+# of its twin, so a pair shares one draw. Drawn apart, a Q reversal inside
+# the feedback phase overlaps the two sides of a DAC, because the steering's
+# break-before-make is the one inverter on Q or QB.
+TWINS = {"xqb_n": "xq_n", "xselect_c": "xselect_s", "xcrossed_n": "xstraight_n",
+         "xfb1c": "xfb1s", "xfb2c": "xfb2s"}
+
+# The DAC drivers carry the switch gates, which the cell models lack. Each
+# seed runs twice, once with each DAC's drivers DRIVER_LOAD slower, which is
+# longer than the whole busy chain, so a handshake that skips either DAC
+# lets precharge start while that DAC is still on.
+DRIVERS = {1: ["xfb1s", "xfb1c"], 2: ["xfb2s", "xfb2c"]}
 
 # A DC input of 0.3 FS gives the model's decisions runs of equal bits,
 # where an idle input would give a short repeating pattern.
@@ -24,10 +44,6 @@ BENCHES = {
     "phase_gates_tb":       "tb/phase_gates_tb.sv",
     "phase_gates_reset_tb": "tb/phase_gates_reset_tb.sv",
 }
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -40,8 +56,10 @@ def kit_cells(work, used):
     Icarus 13 stops on the kit's specify blocks, so they are removed. The
     flops read their inputs through delayed_* nets that only the timing
     checks drive, so each is tied to its own pin instead. Every cell output
-    is then given the same delay, CELL_DELAY, so that the bench sees the
-    order in which the gates switch.
+    is then delayed by the cell's parameter DELAY, which each run sets for
+    every instance, so that the bench sees the order in which the gates
+    switch. The kit's 10 ps time precision would round the drawn delays, so
+    the models are given 1 ps.
     """
     source = KIT / "sg13g2_stdcell.v"
     if not source.is_file():
@@ -55,6 +73,9 @@ def kit_cells(work, used):
     text = re.sub(r"\bwire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;", tie, text)
     if "specify" in text or re.search(r"\bwire\s+delayed_\w+\s*[,;]", text):
         raise BenchError("kit cell models not in the expected form")
+    text = text.replace("`timescale 1ns/10ps", "`timescale 1ns/1ps")
+    if set(re.findall(r"`timescale\s+(\S+)", text)) != {"1ns/1ps"}:
+        raise BenchError("kit cell models not in the expected time scale")
 
     modules = []
     for module in re.split(r"(?=^module\s)", text, flags=re.M):
@@ -68,9 +89,14 @@ def kit_cells(work, used):
             if match.group(3) not in outputs:
                 return match.group(0)
             delayed.add(match.group(3))
-            return f"{match.group(1)}{match.group(2)} #(`CELL_DELAY) ({match.group(3)}"
+            return f"{match.group(1)}{match.group(2)} #(DELAY) ({match.group(3)}"
 
         module = re.sub(r"^(\s*)(not|buf|and|or|nand|nor|xor|ihp_\w+)\s*\(\s*(\w+)", delay, module, flags=re.M)
+        if delayed:
+            module = re.sub(r"^(module\s+\w+\s*\([^;]*\);)", rf"\1\n\tparameter real DELAY = {CELL_DELAY};",
+                            module, count=1, flags=re.M)
+            if "parameter real DELAY" not in module:
+                raise BenchError(f"{name.group(1)}: no module header for the delay parameter")
         if name and name.group(1) in used and delayed != outputs:
             raise BenchError(f"{name.group(1)}: outputs {sorted(outputs - delayed)} not delayed")
         modules.append(module)
@@ -81,52 +107,86 @@ def kit_cells(work, used):
 
 
 # ----------------------------------------------------------------------------
+# Delays
+# ----------------------------------------------------------------------------
+
+def instances(rtl):
+    found = re.findall(r"^\s*sg13g2_\w+\s+(\w+)\s*\(", rtl, re.M)
+    if not found:
+        raise BenchError(f"no kit cell instances in {DESIGN[0]}")
+    return found
+
+
+def runs(names):
+    """The equal-delay run, then two runs a seed, one with each DAC's drivers slower."""
+    missing = (set(TWINS) | set(TWINS.values()) | {name for pair in DRIVERS.values() for name in pair}) - set(names)
+    if missing:
+        raise BenchError(f"{DESIGN[0]} has no instances {sorted(missing)}")
+    found = [("equal", {name: CELL_DELAY for name in names})]
+    for seed in SEEDS:
+        draw = random.Random(seed)
+        drawn = {name: round(draw.uniform(*DRAWN), 3) for name in names if name not in TWINS}
+        drawn.update({name: drawn[twin] for name, twin in TWINS.items()})
+        for slow, drivers in DRIVERS.items():
+            delays = {name: drawn[name] + (DRIVER_LOAD if name in drivers else 0.0) for name in names}
+            found.append((f"seed_{seed}_dac{slow}_slow", delays))
+    return found
+
+
+def delay_file(top, delays, folder):
+    """defparams that give each instance of the design under top its own delay."""
+    path = folder / f"{top}_delays.v"
+    lines = [f"// generated by benches/logic.py: cell delays (ns) of the run in {folder.name}",
+             "module cell_delays;"]
+    lines += [f"    defparam {top}.dut.{name}.DELAY = {value:.3f};" for name, value in delays.items()]
+    path.write_text("\n".join(lines + ["endmodule", ""]))
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Compile and run
 # ----------------------------------------------------------------------------
 
-def run(command, log):
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stdout.write(result.stdout + result.stderr)
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
-    return result.stdout
+def bench(top, source, cells, folder, delays, drawn):
+    """One testbench in one run.
 
-
-def bench(top, source, cells, work):
-    image = work / f"{top}.vvp"
+    With drawn delays a phase can only start at least one cell after the
+    other has ended, so the least gap is the run's smallest cell delay, and
+    a settling passes each cell at most once, so the outputs settle within
+    the sum of the delays. The equal-delay run keeps its own figures.
+    """
+    image = folder / f"{top}.vvp"
     sources = [ROOT / source] + [ROOT / path for path in DESIGN] + cells
     for path in sources:
         if not path.is_file():
             raise BenchError(f"missing source: {path}")
-    run(["iverilog", "-g2012", f"-DCELL_DELAY={CELL_DELAY}", "-o", str(image), "-s", top]
-        + [str(path) for path in sources],
-        work / f"{top}.compile.log")
-    output = run(["vvp", "-n", str(image)] + PLUSARGS, work / f"{top}.log")
+    if drawn:
+        defines = ["-DDRAWN", f"-DLEAST_GAP={min(delays.values()):.3f}", f"-DSETTLE={sum(delays.values()):.3f}"]
+    else:
+        defines = [f"-DLEAST_GAP={CELL_DELAY}", f"-DSETTLE={EQUAL_SETTLE}"]
+    run(["iverilog", "-g2012", *defines, "-o", str(image), "-s", top, "-s", "cell_delays"]
+        + [str(path) for path in sources + [delay_file(top, delays, folder)]],
+        folder / f"{top}.compile.log")
+    output = run(["vvp", "-n", str(image)] + PLUSARGS, folder / f"{top}.log")
 
-    for line in output.splitlines():
-        if line.startswith("FAIL"):
-            print(f"{top}: {line}")
-    counts = {name: re.findall(rf"^{name} = (\d+)$", output, re.M) for name in ("checks", "failures")}
-    if f"{top} done" not in output or any(len(found) != 1 for found in counts.values()):
-        raise BenchError(f"{top} did not finish, see {work / f'{top}.log'}")
-    checks, failures = (int(counts[name][0]) for name in ("checks", "failures"))
-    if checks == 0:
-        raise BenchError(f"{top} made no checks")
-    print(f"{top}: {checks} checks, {failures} failures")
-    return checks, failures
+    return tally(top, output, folder / f"{top}.log", folder.name)
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
+    require_tools()
+    if not (ROOT / DESIGN[0]).is_file():
+        raise BenchError(f"missing source: {ROOT / DESIGN[0]}")
 
-    rtl = (ROOT / DESIGN[0]).read_text() if (ROOT / DESIGN[0]).is_file() else ""
+    rtl = (ROOT / DESIGN[0]).read_text()
     cells = kit_cells(work, set(re.findall(r"^\s*(sg13g2_\w+)\s", rtl, re.M)))
-    totals = [bench(top, source, cells, work) for top, source in BENCHES.items()]
+    totals = []
+    for name, delays in runs(instances(rtl)):
+        folder = work / name
+        folder.mkdir(exist_ok=True)
+        print(f"{name}: cell delays {min(delays.values()):.3f} to {max(delays.values()):.3f} ns")
+        totals += [bench(top, source, cells, folder, delays, name != "equal") for top, source in BENCHES.items()]
     print(f"checks = {sum(checks for checks, _ in totals)}")
     print(f"failures = {sum(failures for _, failures in totals)}")
 

@@ -5,7 +5,10 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,7 +17,9 @@ import seam  # noqa: E402
 from seam import model  # noqa: E402
 
 JITTERS = (0.0, 0.01, 0.03)
-SEED    = 1
+# The model draws its jitter from seed + 1, so odd seeds keep every run's
+# noise and jitter sequences apart.
+SEEDS   = tuple(range(1, 17, 2))
 LABELS  = {-0.5: "minus_half", 0.5: "plus_half"}
 
 
@@ -39,22 +44,40 @@ def main():
     print(f"noise_charge_fc = {values['noise'] * 1e15:.5f}")
     print(f"model_full_scale_ua = {model.full_scale(values) * 1e6:.4f}")
 
-    # -6 dBFS tone at each jitter, same noise sequence
+    # -6 dBFS tone at each jitter and seed, one noise sequence a seed
     image = model.compile_model(Path(os.environ["SIGNOFF_DIR"]) / "model")
-    results = {}
-    for jitter in JITTERS:
-        settings = dict(values, jitter=jitter)
-        tone, record = model.tone_run(image, settings, f"tone_{jitter * 100:g}pct", seed=SEED, scale=scale)
-        results[jitter] = (tone, record)
-        print(f"sndr_{jitter * 100:g}pct_jitter_db = {tone.sndr_db:.3f}", flush=True)
-    tone, record = results[0.01]
-    print(f"signal_dbfs = {tone.signal_dbfs:.3f}")
-    print(f"sndr_db = {tone.sndr_db:.3f}")
-    print(f"jitter_loss_db = {results[0.0][0].sndr_db - results[0.03][0].sndr_db:.3f}")
+    runs = {}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for seed in SEEDS:
+            for jitter in JITTERS:
+                settings = dict(values, jitter=jitter)
+                runs[seed, jitter] = pool.submit(model.tone_run, image, settings,
+                                                 f"tone_{jitter * 100:g}pct_seed{seed}", seed=seed, scale=scale)
+    sndr_db = {}
+    tones = {}
+    for (seed, jitter), run in runs.items():
+        tone, record = run.result()
+        sndr_db[seed, jitter] = tone.sndr_db
+        if jitter == 0.01:
+            tones[seed] = (tone, record)
+        print(f"sndr_{jitter * 100:g}pct_jitter_seed{seed}_db = {tone.sndr_db:.3f}")
+
+    at_one = np.array([sndr_db[seed, 0.01] for seed in SEEDS])
+    losses = np.array([sndr_db[seed, 0.0] - sndr_db[seed, 0.03] for seed in SEEDS])
+    worst = SEEDS[int(np.argmin(at_one))]
+    print(f"signal_dbfs = {tones[worst][0].signal_dbfs:.3f}")
+    print(f"sndr_db = {np.min(at_one):.3f}")
+    print(f"sndr_max_db = {np.max(at_one):.3f}")
+    print(f"sndr_mean_db = {np.mean(at_one):.3f}")
+    print(f"sndr_worst_seed = {worst}")
+    print(f"jitter_loss_db = {np.mean(losses):.3f}")
+    print(f"jitter_loss_min_db = {np.min(losses):.3f}")
+    print(f"jitter_loss_max_db = {np.max(losses):.3f}")
+    print(f"seeds = {len(SEEDS)}")
 
     # state extremes against the swing that each integrator holds
-    y1_peaks = {"tone": record.y1_peak(model.SETTLE)}
-    y2_peaks = {"tone": record.y2_peak(model.SETTLE)}
+    y1_peaks = {"tone": max(record.y1_peak(model.SETTLE) for _, record in tones.values())}
+    y2_peaks = {"tone": max(record.y2_peak(model.SETTLE) for _, record in tones.values())}
     quiet = dict(values, noise=0.0)
     for fraction in (-0.5, 0.5):
         decoded, dc_record = model.dc_run(image, quiet, fraction, f"dc_{fraction:+g}", scale=scale)

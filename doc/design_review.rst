@@ -416,3 +416,105 @@ t_no is 0.342 ns (ff, 1.32 V, -40 C) and the largest 0.856 ns, no reset
 release gives a runt or an overlap, the smallest rppd share is 86.3%
 (ss transistors with bcs passives at 105 C), and the booster loops keep at
 least 69.6 deg.
+
+6 Third round
+=============
+
+The third round reviewed the landed model and logic (R18 to R21, from a
+clean-clone CI run of commit 73dbd16, eight-seed runs of the model and a
+reading of the flow's timing script) and the plan's sections on the
+decimation filter, flicker noise, the chopped first integrator and the RC
+trim (R22 to R26, by reading and hand arithmetic). The table below keeps
+each case with its fix and the testbench or run that covers it. Figures
+come from run RUN_NAME unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - sndr_db and jitter_loss_db came from one noise and jitter seed, and
+       one seed moves the loss by up to 2 dB.
+     - high
+     - The model bench runs 8 seeds (odd seeds 1 to 15, whose jitter draws
+       from seed + 1) at each jitter, each seed's 0% and 3% runs sharing
+       their noise. sndr_db is the smallest SNDR at 1% jitter and
+       jitter_loss_db the mean loss. Both spreads are printed.
+     - Rows sndr and jitter_loss, bench model (sndr_max_db, sndr_mean_db,
+       jitter_loss_min_db, jitter_loss_max_db). R18_FIGURES
+   * - R19
+     - The kit spreads RC by 21% and the width slope with it, and the loss
+       grows with the slope squared, so the 1 dB stretch cannot be met at
+       RC = T/10 and td = T/2.
+     - medium
+     - The miss stands in signoff/pending with its figures at every corner,
+       and the design note on the jitter loss stretch gives the analysis.
+       The RC trim is the first attempt, not yet built.
+     - tools/jitter_stretch.py on the model bench logs. R19_FIGURES
+   * - R20
+     - The flow timed each non-overlap gap as two paths from CLK with
+       opposite derates, and the gap at the fast corner was short.
+     - medium
+     - Closed at commit fea3d2d. Each bound is timed from the last pin that
+       the off and on paths share, the phase gates were resized, and the
+       schematic carries the routed wire loads (design note on the
+       non-overlap timing). The logic bench, which gave every cell the same
+       delay and so passed a handshake that ignores DAC2, also runs with
+       drawn delays (design note on the logic bench delays).
+     - Rows logic_hold_slack and logic_setup_slack (R16). Row logic_bench
+       with planted fault dac2_idle_ignored. R20_FIGURES
+   * - R21
+     - The comparator offset bench ramped in 10 nA steps, so it read 0 at
+       every corner and the model's comparator offset was zero by
+       construction.
+     - low
+     - The bench bisects single decisions, ten halvings of +-200 nA, and
+       prints resolution_na (0.39 nA).
+     - Bench model prints comparator_offset_na and
+       comparator_resolution_na. R21_FIGURES
+   * - R22
+     - Chopping the boosters would swap 5 to 9 pF of gate capacitance
+       across X1 at every toggle.
+     - high
+     - Open until the chopped first integrator is built. The plan keeps the
+       boosters out of the chopper.
+     - None yet.
+   * - R23
+     - Sinc3 of all ones at R = 4096 is +2^36, which a 37-bit word wraps,
+       code 7 read literally needs 41 bits, and VALID restarted only on
+       reset or a change of ratio.
+     - high
+     - rtl/decimator.sv has 38-bit registers and every word on the full
+       scale of +-2^36. Code 7 holds the filter with VALID low. One restart
+       condition (reset, a change of RATIO, code 7) clears the filter and
+       keeps VALID low for three words, and later modes join it. OVER flags
+       a word past 0.93 FS.
+     - Rows decimator_bench and decimator_checks with planted fault
+       decimator_comb_two_back, tests/test_sinc3.py, row decimator_chain.
+       R23_FIGURES
+   * - R24
+     - A .dc offset bench sees one parked chopper state, the DAC1 asymmetry
+       averages to zero by construction, and .noise is one operating point.
+     - high
+     - Open until the chopped first integrator is built.
+     - None yet.
+   * - R25
+     - A trim target of S at most 0.04 leaves 1.6 dB to 2.1 dB of loss.
+     - medium
+     - The trim will hold RC at T/10, and the design note on the jitter
+       loss stretch records why 1 dB stays out of reach.
+     - None yet beyond tools/jitter_stretch.py.
+   * - R26
+     - Every row in a second mode, a 30-sample transient offset at four
+       corners and an 8-code trim search would take CI to 45 to 65
+       minutes.
+     - medium
+     - The base mode stays whole in CI. The decimator's bench and flow run
+       in CI, and the DAC2 capacitor fault was moved from the model bench
+       to the dac2 testbench (row dac2_coefficient), a fifth of its time.
+     - The README's table of bench times. R26_FIGURES

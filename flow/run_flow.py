@@ -5,18 +5,15 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ["FLOW_HOME"])
+from orfs import ROOT, FlowError, folders, route_violations, run_orfs
+
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
 WORK = Path(os.environ.get("FLOW_WORK", ROOT / "build" / "flow"))
-RESULTS = WORK / "results" / "ihp-sg13g2" / "phase_gates" / "base"
-LOGS = WORK / "logs" / "ihp-sg13g2" / "phase_gates" / "base"
-REPORTS = WORK / "reports" / "ihp-sg13g2" / "phase_gates" / "base"
+RESULTS, LOGS, REPORTS = folders(WORK, "phase_gates")
 
 KIT_CELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 PHYSICAL = re.compile(r"sg13g2_(fill|decap)_\d+$")
@@ -41,10 +38,6 @@ CORNERS = ("slow", "fast")
 # non-overlap at the switch gates, both ways (ns)
 T_MIN = 0.3
 T_MAX = 1.0
-
-
-class FlowError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -127,31 +120,6 @@ def compare_netlists():
 # Flow
 # ----------------------------------------------------------------------------
 
-def run_orfs():
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    log = WORK / "make.log"
-    command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={ROOT}/flow/config.mk",
-               f"SEAM_ROOT={ROOT}", f"WORK_HOME={WORK}"]
-    with open(log, "w") as out:
-        status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FlowError(f"ORFS stopped with status {status}, see {log}")
-    for name in ("6_final.odb", "6_final.v", "6_final.spef"):
-        if not (RESULTS / name).is_file():
-            raise FlowError(f"ORFS left no {name}")
-
-
-def route_violations():
-    log = LOGS / "5_2_route.log"
-    if not log.is_file() or not (REPORTS / "5_route_drc.rpt").is_file():
-        raise FlowError("no detailed-route log or report")
-    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log.read_text())
-    if not counts:
-        raise FlowError("the detailed-route log gives no violation count")
-    return int(counts[-1])
-
-
 def timing(break_pin):
     env = dict(os.environ, SEAM_ROOT=str(ROOT), FLOW_RESULTS=str(RESULTS), BREAK_PIN=break_pin)
     log = WORK / f"timing_{break_pin.replace('/', '_')}.log"
@@ -172,8 +140,8 @@ def timing(break_pin):
 # ----------------------------------------------------------------------------
 
 def main():
-    run_orfs()
-    violations = route_violations()
+    run_orfs(ROOT / "flow" / "config.mk", WORK, RESULTS, ("6_final.odb", "6_final.v", "6_final.spef"))
+    violations = route_violations(LOGS, REPORTS)
 
     count, faults = compare_netlists()
     for fault in faults:

@@ -9,6 +9,7 @@ from seam.decimate import (ones_density, sinc2_kernel, sinc2_decimate,
 from seam.spectrum import Tone, blackman_harris, power_spectrum, sndr
 from seam.bitstream import (output_bits, polarity_errors, saturation_margin,
                             smallest_margin, pulse_excursion, non_overlap)
+from seam.sinc3 import Word, sinc3_words, valid_words, fraction
 
 __all__ = [
     "MeasurementError",
@@ -18,4 +19,5 @@ __all__ = [
     "Tone", "blackman_harris", "power_spectrum", "sndr",
     "output_bits", "polarity_errors", "saturation_margin",
     "smallest_margin", "pulse_excursion", "non_overlap",
+    "Word", "sinc3_words", "valid_words", "fraction",
 ]

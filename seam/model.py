@@ -152,8 +152,9 @@ def loop_filter_bench(run=simulate):
 def comparator_bench(run=simulate):
     log = run("comparator_offset", deck("comparator_offset.sp"))
     found = figures(log, ["q_early_v", "comparator_offset_na", "comparator_hysteresis_na"])
+    found["comparator_resolution_na"] = figure(log, "resolution_na")
     if found["q_early_v"] > float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2:
-        raise MeasurementError("Q was high below the comparator threshold, so the ramp read no crossing")
+        raise MeasurementError("Q was high after a decision at the low end of the span, so the bisection read no threshold")
     return found
 
 

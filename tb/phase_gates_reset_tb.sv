@@ -7,7 +7,7 @@
 module phase_gates_reset_tb;
 
     localparam real PERIOD   = 31.25;
-    localparam real SETTLE   = 0.5;
+    localparam real SETTLE   = `SETTLE;
     localparam int  PERIODS  = 200;
     localparam int  PHASES   = 8;
     localparam int  PRINTED  = 20;

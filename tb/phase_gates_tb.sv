@@ -7,11 +7,12 @@
 module phase_gates_tb;
 
     localparam real PERIOD        = 31.25;
-    localparam real SETTLE        = 0.5;
+    localparam real SETTLE        = `SETTLE;
     localparam int  MODEL_PERIODS = 400;
     localparam int  OWN_PERIODS   = 400;
     localparam int  RESET_PHASES  = 16;
     localparam int  PRINTED       = 20;
+    localparam real CLOCK_TO_Q    = 0.2;
 
     logic CLK   = 1'b0;
     logic RST_N = 1'b0;
@@ -117,8 +118,8 @@ module phase_gates_tb;
     // Non-overlap at every event of the outputs
     // ------------------------------------------------------------------------
 
-    // Every kit cell output switches CELL_DELAY after its inputs, so each
-    // phase must wait at least one gate after the other has ended.
+    // Each phase must start at least one gate after the other has ended.
+    // LEAST_GAP is the smallest cell delay of the run.
     wire precharge_on = PRE || !PREB;
     wire feedback_on  = FB1S || FB1C || FB2S || FB2C;
     real precharge_off_at = 0.0;
@@ -132,21 +133,30 @@ module phase_gates_tb;
     always @(posedge feedback_on) begin
         #0;
         if (armed)
-            check(precharge_on === 1'b0 && $realtime - precharge_off_at >= `CELL_DELAY,
+            check(precharge_on === 1'b0 && $realtime - precharge_off_at >= `LEAST_GAP,
                   "feedback one gate or more after precharge");
     end
 
     always @(posedge precharge_on) begin
         #0;
         if (armed)
-            check(feedback_on === 1'b0 && $realtime - feedback_off_at >= `CELL_DELAY,
+            check(feedback_on === 1'b0 && $realtime - feedback_off_at >= `LEAST_GAP,
                   "precharge one gate or more after feedback");
     end
 
+    // The outputs are read here directly, because the wires above may not
+    // have followed them yet. With drawn delays the two DACs' phases can
+    // overlap when Q reverses inside the feedback phase and one DAC's
+    // drivers are the slower, which shorts no DAC, so only a DAC's own two
+    // sides are checked there.
     always @(PRE, PREB, FB1S, FB1C, FB2S, FB2C) begin
         if (armed) begin
-            check(!(precharge_on && feedback_on), "precharge and feedback overlap");
+            check(!((PRE || !PREB) && (FB1S || FB1C || FB2S || FB2C)), "precharge and feedback overlap");
+`ifdef DRAWN
+            check(!(FB1S && FB1C) && !(FB2S && FB2C), "straight and crossed phases of a DAC overlap");
+`else
             check(!((FB1S || FB2S) && (FB1C || FB2C)), "straight and crossed phases overlap");
+`endif
         end
     end
 
@@ -188,31 +198,47 @@ module phase_gates_tb;
     // Stimulus
     // ------------------------------------------------------------------------
 
-    // Own decisions: the latch opens onto Q = QB = 0 at CLK rising and
-    // resolves after the given delay, to Q = QB = level when equal is set.
-    task automatic decide(input real delay, input logic q, input logic equal = 1'b0, input logic level = 1'b0);
+    // Own decisions: the latch opens onto Q = QB = 0 (or level) and resolves
+    // the given delay after CLK rising, to Q = QB = level when equal is set.
+    // The steering relies on feedback ending before Q and QB move, which the
+    // flow times against the comparator's fastest decision (0.346 ns after
+    // CLK). With drawn delays, Q and QB therefore move no sooner than
+    // CLOCK_TO_Q after CKC rises, and with equal delays at the CLK edge.
+    real rise_at = 0.0;
+
+    task automatic open_latch(input logic level);
         @(posedge CLK);
-        own_q  = 1'b0;
-        own_qb = 1'b0;
-        #(delay);
+        rise_at = $realtime;
+`ifdef DRAWN
+        @(posedge CKC);
+        #(CLOCK_TO_Q);
+`endif
+        own_q  = level;
+        own_qb = level;
+    endtask
+
+    task automatic after_rise(input real delay);
+        if ($realtime - rise_at < delay)
+            #(delay - ($realtime - rise_at));
+    endtask
+
+    task automatic decide(input real delay, input logic q, input logic equal = 1'b0, input logic level = 1'b0);
+        open_latch(1'b0);
+        after_rise(delay);
         own_q  = equal ? level : q;
         own_qb = equal ? level : !q;
     endtask
 
     task automatic resolve_late(input real delay, input logic q, input logic level);
-        @(posedge CLK);
-        own_q  = level;
-        own_qb = level;
-        #(delay);
+        open_latch(level);
+        after_rise(delay);
         own_q  = q;
         own_qb = !q;
     endtask
 
     task automatic reverse(input real delay, input real turn, input logic q);
-        @(posedge CLK);
-        own_q  = 1'b0;
-        own_qb = 1'b0;
-        #(delay);
+        open_latch(1'b0);
+        after_rise(delay);
         own_q  = q;
         own_qb = !q;
         #(turn);
@@ -242,6 +268,15 @@ module phase_gates_tb;
     // one random decision a period, held through reset
     bit held_decisions = 1'b0;
 
+`ifdef DRAWN
+    always @(posedge CKC) begin
+        if (held_decisions) begin
+            #(CLOCK_TO_Q + 0.1 * draw(20));
+            own_q  = draw(2);
+            own_qb = !own_q;
+        end
+    end
+`else
     always @(posedge CLK) begin
         if (held_decisions) begin
             #(0.1 * (1 + draw(20)));
@@ -249,6 +284,7 @@ module phase_gates_tb;
             own_qb = !own_q;
         end
     end
+`endif
 
     initial begin
         #(2.0);
