@@ -121,8 +121,8 @@ listed below. The corners are those of the specification.
 4 Results
 =========
 
-The figures below come from run CI-9858466 (``bash .ci/run`` in a fresh
-clone of commit 9858466, 2026-12-22), which signed off both
+The figures below come from run CI-2a843a8 (``bash .ci/run`` in a fresh
+clone of commit 2a843a8, 2026-12-23), which signed off both
 configurations with SIGNOFF PASS. The column "Kind" says what was
 simulated. "Extracted" means that the drawn core (both DACs and the
 integrator 1 sources) was simulated from its extraction with the other
@@ -192,19 +192,19 @@ mismatch are the mean plus and minus 3 sigma of 30 mismatch samples.
      - 49.6
      - 50.7
      - schematic
-   * - Peak SNDR, -6 dBFS, 1% width jitter (dB)
+   * - Peak SNDR, -6 dBFS, 1% width jitter, smallest of 8 seeds (dB)
      - 56 min.
-     - 64.4
-     - 63.9
-     - 62.3
-     - 62.6
+     - 63.5
+     - 63.8
+     - 61.8
+     - 62.4
      - model
-   * - SNDR loss, 0% to 3% width jitter (dB)
+   * - SNDR loss, 0% to 3% width jitter, mean of 8 seeds (dB)
      - 1 (stretch)
-     - 2.28
-     - 4.72
-     - 5.69
-     - -0.10
+     - 2.59
+     - 6.04
+     - 4.44
+     - 1.14
      - model
    * - Power at 1.2 V, 27 C, supply and references (mW)
      - 1.5
@@ -227,6 +227,13 @@ mismatch are the mean plus and minus 3 sigma of 30 mismatch samples.
      - 0.024
      - 0.110
      - model and schematic
+   * - DAC2 charge over DAC1 charge
+     - 0.3 to 0.5
+     - 0.408
+     - 0.403
+     - 0.412
+     - 0.411
+     - extracted
    * - Full scale, DAC1 charge a period at DC over T (uA)
      -
      - 11.26
@@ -286,7 +293,7 @@ mismatch are the mean plus and minus 3 sigma of 30 mismatch samples.
 
 Full scale follows cap_cmim, so the absolute gain moves by up to 8% from
 tt across the corners and is left to the system calibration, like the
-offset. The SNDR loss with jitter is missed at three corners and is
+offset. The SNDR loss with jitter is missed at every corner and is
 discussed in section 6.
 
 The phase logic is judged once, in Icarus with the kit's cell models and
@@ -301,7 +308,7 @@ in the kit's OpenROAD flow, as listed below.
      - Figure
    * - Logic testbench failures, reset test included
      - 0
-     - 0 of 33866 checks
+     - 0 of 195406 checks
    * - Setup slack at the slow and fast Liberty corners, 5% derate (ns)
      - 0 min.
      - +0.039
@@ -313,7 +320,12 @@ in the kit's OpenROAD flow, as listed below.
      - 0
 
 The setup and hold slacks hold every pair of phase outputs between 0.3 ns
-and 1 ns apart, with the DAC switch gates as their loads.
+and 1 ns apart, with the DAC switch gates as their loads. The logic
+testbench runs once with every cell at the same delay and six times with
+each cell's delay drawn from 0.01 ns to 0.1 ns (three seeds, each with
+either DAC's drivers 1 ns slower). The row DAC2 charge over DAC1 charge is
+the project's own. The model's SNDR at tt stays within 1 dB of its value
+at 0.4 from about 0.25 to 0.55.
 
 5 Overload
 ==========
@@ -377,12 +389,13 @@ width, and the charge follows the width slope that the pulse_width
 testbench measured at the corner. Jitter of the decision instant and of
 the precharge is not modelled.
 
-The SNDR figures and the jitter loss rest on one noise seed and one
-jitter seed each. The loss of -0.10 dB at ff_hot, where the width slope
-is smallest, is a single draw and not a gain from jitter. The loss grows
-with the width slope, which follows RC as rppd and cap_cmim spread over
-the corners, so the 1 dB stretch limit is missed at the three corners
-with the largest slopes.
+The SNDR figures and the jitter loss are taken over eight noise and
+jitter seeds, the SNDR as the smallest and the loss as the mean, because
+one seed moves the loss by up to 2 dB. The loss grows with the square of
+the width slope, which follows RC as rppd and cap_cmim spread over the
+corners, so the 1 dB stretch limit is missed at every corner. Even at RC =
+T/10 exactly, the slope of 0.034 gives 1.16 dB at the tt noise floor
+(design note on the jitter loss stretch).
 
 The transistor figures use the schematic's estimated wire loads for every
 block except the drawn core and the phase gates, whose inner nets carry
@@ -423,3 +436,171 @@ sources in common centroid, passes the kit's DRC deck and matches its
 schematic in LVS (30 devices, 18 ports).
 
 .. image:: seam_core.png
+
+8 Decimation filter
+===================
+
+The decimation filter (``rtl/decimator.sv``) turns the bitstream into
+words. It is a sinc3 Hogenauer filter matched to the second-order loop.
+Three integrators run at the clock rate on DOUT taken as +1 or -1, and
+three combs run at the output rate. The ratio R = 64 x 2^k is selected by
+RATIO. Every register has 38 bits, and each ratio's word is shifted onto
+the same full scale of +-2^36, so that all ones reads exactly +2^36 and
+all zeros -2^36 at every ratio. The integrators wrap modulo 2^38, which
+the combs undo. It is synthesisable SystemVerilog and goes through the
+kit's OpenROAD flow at 32 MHz.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - the modulator's 32 MHz clock; DOUT is sampled on the rising edge
+   * - RST_N
+     - input
+     - active-low asynchronous reset
+   * - DOUT
+     - input
+     - the modulator's bitstream, launched on the falling CLK edge
+   * - RATIO[2:0]
+     - input
+     - decimation ratio, from the CLK domain; codes 0 to 6 give R = 64 to
+       4096, and code 7 holds the filter with VALID low
+   * - DATA[37:0]
+     - output
+     - signed word, +-2^36 at full scale
+   * - VALID
+     - output
+     - high for one CLK period with each settled word
+   * - OVER
+     - output
+     - high with VALID when the word's magnitude passes 0.93 FS, the
+       smallest of the corners' largest stable DC inputs (section 5)
+
+A restart clears the whole filter on reset release, on any change of
+RATIO and while code 7 is selected. The first three words after a restart
+have VALID low, so no word is marked valid before the filter has settled.
+A word is strobed three CLK periods after the edge that sampled its last
+bit, and the first valid word comes 4R + 3 periods after the first rising
+CLK edge with RST_N high. The modes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RATIO
+     - R
+     - Output rate (kHz)
+     - First valid word after reset (us)
+   * - 0
+     - 64
+     - 500
+     - 8.09
+   * - 1
+     - 128
+     - 250
+     - 16.09
+   * - 2
+     - 256
+     - 125
+     - 32.09
+   * - 3
+     - 512
+     - 62.5
+     - 64.09
+   * - 4
+     - 1024
+     - 31.25
+     - 128.09
+   * - 5
+     - 2048
+     - 15.6
+     - 256.09
+   * - 6
+     - 4096
+     - 7.8
+     - 512.09
+   * - 7
+     - hold
+     - none
+     - none
+
+The testbench replays bitstreams of the model at DC inputs from -0.95 FS to
++0.95 FS, a -6 dBFS tone, all ones and all zeros past the integrators'
+wrap at every ratio, code 7, a ratio change and a reset within a word, and
+compares every word, VALID and OVER with the golden model in
+``seam/sinc3.py``. In run CI-2a843a8 it made 928409 checks with 0
+failures, reset test included.
+
+The flow's figures in run CI-2a843a8 are listed below (routed, at the
+kit's slow and fast Liberty corners with a 5% derate, one routing for
+both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow corner
+     - Fast corner
+   * - Setup slack (ns)
+     - 0 min.
+     - +9.01
+     - +12.29
+   * - Hold slack (ns)
+     - 0 min.
+     - +0.297
+     - +0.129
+   * - Detailed-route violations
+     - 0
+     - 0
+     - 0
+   * - Cell area (um2)
+     - 
+     - 41406
+     - 41406
+   * - Power (mW)
+     - 
+     - 0.63
+     - 0.96
+
+Power is the flow's estimate with OpenSTA's default activity of 0.1
+transitions a clock period on every input, and most of it is the clock
+power of the 287 flip-flops, about 150 of which load only once a word. The
+kit's clock-gating cells are excluded by the platform, so no clock gating
+is used. The specification's power row covers the modulator alone, not this
+filter.
+
+The conversion runs pass each transistor bitstream through the RTL at
+R = 64. The words equal the golden model's at every corner, and the last
+valid word of each run reads as below (schematic, run CI-2a843a8).
+The run holds two valid words, so each reading is one word of the
+sinc3 filter at R = 64, not an average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (FS)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - -0.5
+     - -0.49851
+     - -0.49871
+     - -0.49854
+     - -0.49811
+   * - 0
+     - +0.00014
+     - -0.00018
+     - +0.00003
+     - 0.00000
+   * - +0.5
+     - +0.49845
+     - +0.49876
+     - +0.49854
+     - +0.49832

@@ -22,7 +22,8 @@ simulates the extracted seam_core with the other blocks as schematics.
 CI-8b32f28 gave the same row figures on the same circuits. The phase
 gates were resized at commit fea3d2d, and run CI-9858466, whose tables are
 in the README, repeats every row on them. Where a row below gives a figure
-of that run, it names the run.
+of that run, it names the run. The third round, R18 to R26, is in section
+6.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +427,8 @@ reading of the flow's timing script) and the plan's sections on the
 decimation filter, flicker noise, the chopped first integrator and the RC
 trim (R22 to R26, by reading and hand arithmetic). The table below keeps
 each case with its fix and the testbench or run that covers it. Figures
-come from run RUN_NAME unless a row names another.
+come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
+2a843a8) unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +448,9 @@ come from run RUN_NAME unless a row names another.
        their noise. sndr_db is the smallest SNDR at 1% jitter and
        jitter_loss_db the mean loss. Both spreads are printed.
      - Rows sndr and jitter_loss, bench model (sndr_max_db, sndr_mean_db,
-       jitter_loss_min_db, jitter_loss_max_db). R18_FIGURES
+       jitter_loss_min_db, jitter_loss_max_db). sndr_db 63.5, 63.8, 61.8
+       and 62.4 dB (tt, ss_cold, ss_hot, ff_hot), within 1.2 dB to 2.0 dB
+       of the largest seed. Mean loss 2.59, 6.04, 4.44 and 1.14 dB.
    * - R19
      - The kit spreads RC by 21% and the width slope with it, and the loss
        grows with the slope squared, so the 1 dB stretch cannot be met at
@@ -455,7 +459,9 @@ come from run RUN_NAME unless a row names another.
      - The miss stands in signoff/pending with its figures at every corner,
        and the design note on the jitter loss stretch gives the analysis.
        The RC trim is the first attempt, not yet built.
-     - tools/jitter_stretch.py on the model bench logs. R19_FIGURES
+     - tools/jitter_stretch.py on the model bench logs. The slope squared
+       with each corner's own floor gives 2.59, 5.83, 4.59 and 1.10 dB
+       against the measured means. Pending row jitter_loss_stretch.
    * - R20
      - The flow timed each non-overlap gap as two paths from CLK with
        opposite derates, and the gap at the fast corner was short.
@@ -467,7 +473,9 @@ come from run RUN_NAME unless a row names another.
        delay and so passed a handshake that ignores DAC2, also runs with
        drawn delays (design note on the logic bench delays).
      - Rows logic_hold_slack and logic_setup_slack (R16). Row logic_bench
-       with planted fault dac2_idle_ignored. R20_FIGURES
+       with planted fault dac2_idle_ignored. Hold slack +0.006 ns, setup
+       slack +0.039 ns. The logic bench made 195406 checks with 0
+       failures, and 7976 failures on the planted copy (scratch run).
    * - R21
      - The comparator offset bench ramped in 10 nA steps, so it read 0 at
        every corner and the model's comparator offset was zero by
@@ -476,7 +484,11 @@ come from run RUN_NAME unless a row names another.
      - The bench bisects single decisions, ten halvings of +-200 nA, and
        prints resolution_na (0.39 nA).
      - Bench model prints comparator_offset_na and
-       comparator_resolution_na. R21_FIGURES
+       comparator_resolution_na. It reads 0 nA with 0.39 nA resolution at
+       every corner, the symmetric schematic having no offset, and
+       ``make comparator-known-answer`` reads back -25 nA, -50 nA and
+       -36.7 nA for 50 nA, 100 nA and 73.4 nA in one leg at tt and
+       ss_cold, within the resolution.
    * - R22
      - Chopping the boosters would swap 5 to 9 pF of gate capacitance
        across X1 at every toggle.
@@ -496,7 +508,9 @@ come from run RUN_NAME unless a row names another.
        a word past 0.93 FS.
      - Rows decimator_bench and decimator_checks with planted fault
        decimator_comb_two_back, tests/test_sinc3.py, row decimator_chain.
-       R23_FIGURES
+       0 failures in 928409 checks, 1698 on the planted copy (scratch
+       run), and 0 differing words of the transistor bitstreams at every
+       corner.
    * - R24
      - A .dc offset bench sees one parked chopper state, the DAC1 asymmetry
        averages to zero by construction, and .noise is one operating point.
@@ -516,5 +530,8 @@ come from run RUN_NAME unless a row names another.
      - medium
      - The base mode stays whole in CI. The decimator's bench and flow run
        in CI, and the DAC2 capacitor fault was moved from the model bench
-       to the dac2 testbench (row dac2_coefficient), a fifth of its time.
-     - The README's table of bench times. R26_FIGURES
+       at four corners to one dac2 run at tt (row
+       dac2_coefficient_typical).
+     - The README's table of bench times. In CI-2a843a8 make test took
+       1885 s, 330 s of it the planted faults, so the DAC2 capacitor fault
+       now aims at row dac2_coefficient_typical.

@@ -12,7 +12,8 @@ Symptom
 The stretch row jitter_loss allows at most 1 dB of SNDR loss when the RMS
 width jitter of the DAC pulses goes from 0% to 3%. The model bench runs
 eight noise and jitter seeds at each jitter and prints the mean loss with
-its spread. In run RUN_NAME it read as below (model, with each corner's
+its spread. In run CI-2a843a8 (``bash .ci/run`` in a fresh clone of
+commit 2a843a8) it read as below (model, with each corner's
 parameters measured on the transistors, the core extracted).
 
 .. list-table::
@@ -25,15 +26,15 @@ parameters measured on the transistors, the core extracted).
      - ss_hot
      - ff_hot
    * - Loss from 0% to 3% jitter, mean of 8 seeds (dB)
-     - LOSS_TT
-     - LOSS_SS_COLD
-     - LOSS_SS_HOT
-     - LOSS_FF_HOT
+     - 2.59
+     - 6.04
+     - 4.44
+     - 1.14
    * - Smallest and largest loss of the 8 seeds (dB)
-     - SPREAD_TT
-     - SPREAD_SS_COLD
-     - SPREAD_SS_HOT
-     - SPREAD_FF_HOT
+     - 1.68 to 4.56
+     - 4.72 to 6.87
+     - 3.13 to 5.78
+     - -0.10 to 2.06
 
 One seed moves the loss by up to 2 dB, so the one-seed figures printed
 before (2.28, 4.72, 5.69 and -0.10 dB in CI-9858466) could not decide a
@@ -66,9 +67,62 @@ each corner's RC from the kit against tt's. The loss predicted from S
 takes the jitter's noise power at tt, grows it with S squared, and adds it
 to each corner's own floor, the mean SNDR at 0% jitter. The table is
 written by ``tools/jitter_stretch.py`` from the model bench logs of run
-RUN_NAME.
+CI-2a843a8.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 10 9 11 10 9 11 10 11
+
+   * - Corner
+     - w (ns)
+     - RC from kit (ns)
+     - S from kit
+     - RC scaled from tt (ns)
+     - S scaled from tt
+     - S measured
+     - SNDR at 0% (dB)
+     - Loss from S (dB)
+     - Loss measured (dB)
+   * - tt
+     - 15.11
+     - 3.074
+     - 0.0364
+     - 3.446
+     - 0.0554
+     - 0.0554
+     - 64.33
+     - 2.59
+     - 2.59
+   * - ss_cold
+     - 14.78
+     - 3.738
+     - 0.0773
+     - 4.190
+     - 0.1067
+     - 0.0886
+     - 65.66
+     - 5.83
+     - 6.04
+   * - ss_hot
+     - 14.79
+     - 3.794
+     - 0.0807
+     - 4.252
+     - 0.1107
+     - 0.0910
+     - 63.65
+     - 4.59
+     - 4.44
+   * - ff_hot
+     - 15.25
+     - 2.535
+     - 0.0147
+     - 2.841
+     - 0.0252
+     - 0.0374
+     - 63.25
+     - 1.10
+     - 1.14
 
 The kit's RC alone reads 0.01 to 0.02 low at every corner, and scaled from
 tt it overshoots the slow corners, so part of the measured slope does not
@@ -79,9 +133,9 @@ corner's floor gives the measured mean loss within 0.3 dB at every corner.
 Why 1 dB is out of reach
 =========================
 
-At tt's floor, 1 dB of loss needs S at most SLOPE_ALLOWED, that is w/RC of
-SHAPE_ALLOWED or more. With RC = T/10 exactly and a pulse of the whole T/2,
-w/RC is 5 and S is 0.034, which gives LOSS_EXACT dB, and the non-overlap
+At tt's floor, 1 dB of loss needs S at most 0.031, that is w/RC of
+5.1 or more. With RC = T/10 exactly and a pulse of the whole T/2,
+w/RC is 5 and S is 0.034, which gives 1.16 dB, and the non-overlap
 only shortens w further. The 1 dB stretch therefore cannot be met at
 RC = T/10 and td = T/2 at any corner of the kit, while the specification's
 row width_dac1 (at most 0.15% a 1% width change) is met at every corner.

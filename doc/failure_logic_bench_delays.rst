@@ -31,9 +31,10 @@ xfb1c) and once with DAC2's (xfb2s, xfb2c) 1 ns slower, which is longer
 than the whole busy chain and stands for the switch gates that the cell
 models do not carry. The non-overlap checks take the run's smallest cell
 delay as the least gap. The copy that ignores DAC2 is now the planted
-fault dac2_idle_ignored, and the bench reads 7976 failures on it, while
-the phase gates as drawn give 0 failures in every run (195406 checks in
-all, commit of this note, ``python3 benches/logic.py``).
+fault dac2_idle_ignored. The bench read 7976 failures on it (``python3
+benches/logic.py`` on a patched scratch copy), while the phase gates as
+drawn gave 0 failures in every run, 195406 checks in all, in run
+CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit 2a843a8).
 
 The drawn runs rest on three conditions of the design, which the
 equal-delay run never exercised.
@@ -63,6 +64,7 @@ Adding the 1 ns driver load with the check across both DACs gave 270
 failures, all from one DAC's straight phase overlapping the other's
 crossed phase (these intermediate benches were scratch copies, not kept).
 
-Over 30 seeds (60 runs with drawn delays) the drawn logic gave 0
+In a scratch run of seeds 1 to 30 (60 runs with drawn delays) the drawn
+logic gave 0
 failures and the copy that ignores DAC2 failed in every run, so the three
 committed seeds were not picked for luck.

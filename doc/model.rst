@@ -100,9 +100,9 @@ kept between runs or shared with another bench.
    * - Input noise
      - loop_noise
      - inband_noise_na, rppd_noise_share_pct
-   * - Comparator offset
+   * - Comparator offset, by bisection to 0.39 nA
      - comparator_offset
-     - comparator_offset_na
+     - comparator_offset_na, comparator_resolution_na
 
 A DAC1 pulse leaves X1 recovering for several periods, so its charge depends
 on more than the previous decision. Each pulse is given the table entry of
@@ -135,8 +135,13 @@ flicker noise of the integrator 1 loads makes most of the rest.
 4 Results
 =========
 
-The table below gives the model bench at each corner, from one run of ``make
-overload`` (``signoff sim`` at tt, ss_cold, ss_hot and ff_hot), on the
+The model bench runs the tone at -6 dBFS with 0%, 1% and 3% width jitter
+for eight seeds, the odd numbers from 1 to 15. The jitter of seed n is
+drawn from seed n + 1, so no two runs share a sequence, and a seed's three
+runs share its noise sequence. sndr_db is the smallest SNDR of the eight
+at 1% jitter, and jitter_loss_db the mean of the eight losses from 0% to
+3%. The table below gives the model bench at each corner in run
+CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit 2a843a8), on the
 extracted core with the other blocks as schematics.
 
 .. list-table::
@@ -148,36 +153,56 @@ extracted core with the other blocks as schematics.
      - ss_cold
      - ss_hot
      - ff_hot
-   * - SNDR at -6 dBFS, 1% jitter (dB)
-     - 63.9
-     - 64.3
-     - 62.6
-     - 62.6
-   * - SNDR loss from 0% to 3% jitter (dB)
-     - 2.22
-     - 5.97
-     - 3.42
-     - 0.70
+   * - SNDR at -6 dBFS, 1% jitter, smallest of 8 seeds (dB)
+     - 63.5
+     - 63.8
+     - 61.8
+     - 62.4
+   * - SNDR at -6 dBFS, 1% jitter, mean of 8 seeds (dB)
+     - 64.2
+     - 64.5
+     - 62.5
+     - 62.9
+   * - SNDR at -6 dBFS, 1% jitter, largest of 8 seeds (dB)
+     - 65.5
+     - 65.4
+     - 63.2
+     - 64.0
+   * - SNDR loss from 0% to 3% jitter, mean of 8 seeds (dB)
+     - 2.59
+     - 6.04
+     - 4.44
+     - 1.14
+   * - Loss, smallest to largest seed (dB)
+     - 1.68 to 4.56
+     - 4.72 to 6.87
+     - 3.13 to 5.78
+     - -0.10 to 2.06
    * - DAC1 width slope used (% per 1%)
-     - 0.052
-     - 0.090
-     - 0.090
-     - 0.045
+     - 0.055
+     - 0.089
+     - 0.091
+     - 0.037
    * - In-band input noise (nA rms)
      - 2.17
      - 1.91
      - 2.25
      - 2.41
-   * - Y1 peak at -6 dBFS / swing held (mV)
-     - 45.4 / 204
-     - 44.9 / 138
-     - 47.6 / 172
-     - 46.2 / 257
-   * - Y2 peak at -6 dBFS / swing held (mV)
-     - 46.8 / 189
-     - 46.9 / 173
-     - 42.2 / 162
-     - 51.6 / 198
+   * - Comparator offset / resolution (nA)
+     - 0 / 0.39
+     - 0 / 0.39
+     - 0 / 0.39
+     - 0 / 0.39
+   * - Y1 peak at -6 dBFS, largest of 8 seeds / swing held (mV)
+     - 46.3 / 204
+     - 45.0 / 138
+     - 47.9 / 172
+     - 48.1 / 257
+   * - Y2 peak at -6 dBFS, largest of 8 seeds / swing held (mV)
+     - 47.8 / 189
+     - 47.3 / 173
+     - 42.7 / 162
+     - 55.4 / 198
 
 The largest stable DC input and the overload recovery at each corner are in
 ``doc/overload.md``, which ``make overload`` writes. ``make spectrum`` writes
