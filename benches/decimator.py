@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from seam.icarus import BenchError, require_tools, run, tally  # noqa: E402
+from seam.icarus import BenchError, print_totals, require_tools, run, tally  # noqa: E402
 
 DESIGN = ["rtl/decimator.sv"]
 CASES  = "tests/cases/decimator_cases.txt"
@@ -50,8 +50,7 @@ def main():
         raise BenchError(f"missing case list: {ROOT / CASES}")
 
     totals = [bench(top, source, work) for top, source in BENCHES.items()]
-    print(f"checks = {sum(checks for checks, _ in totals)}")
-    print(f"failures = {sum(failures for _, failures in totals)}")
+    print_totals(totals)
 
 
 if __name__ == "__main__":

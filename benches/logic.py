@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from seam.icarus import BenchError, require_tools, run, tally  # noqa: E402
+from seam.icarus import BenchError, print_totals, require_tools, run, tally  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
@@ -187,8 +187,7 @@ def main():
         folder.mkdir(exist_ok=True)
         print(f"{name}: cell delays {min(delays.values()):.3f} to {max(delays.values()):.3f} ns")
         totals += [bench(top, source, cells, folder, delays, name != "equal") for top, source in BENCHES.items()]
-    print(f"checks = {sum(checks for checks, _ in totals)}")
-    print(f"failures = {sum(failures for _, failures in totals)}")
+    print_totals(totals)
 
 
 if __name__ == "__main__":

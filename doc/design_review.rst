@@ -533,5 +533,6 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
        at four corners to one dac2 run at tt (row
        dac2_coefficient_typical).
      - The README's table of bench times. In CI-2a843a8 make test took
-       1885 s, 330 s of it the planted faults, so the DAC2 capacitor fault
-       now aims at row dac2_coefficient_typical.
+       1885 s, 330 s of it the planted faults. With the DAC2 capacitor
+       fault aimed at row dac2_coefficient_typical, CI-d70f225 took 1677 s,
+       98 s of it the faults, with every row figure unchanged.

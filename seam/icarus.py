@@ -45,3 +45,9 @@ def tally(top, output, log, label=None):
         raise BenchError(f"{top} made no checks")
     print(f"{name}: {checks} checks, {failures} failures")
     return checks, failures
+
+
+def print_totals(totals):
+    """Checks and failures summed over (checks, failures) pairs, as the rows read them."""
+    print(f"checks = {sum(checks for checks, _ in totals)}")
+    print(f"failures = {sum(failures for _, failures in totals)}")

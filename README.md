@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-2a843a8: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 2a843a8, on 2026-12-23 (8 cores). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, every project row is met, and all seven planted faults are caught. The stretch row jitter_loss is missed at every corner; signoff prints it and does not gate it, and it is listed in `signoff/pending`.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-2a843a8: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 2a843a8, on 2026-12-23 (8 cores). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, every project row is met, and all seven planted faults are caught. The stretch row jitter_loss is missed at every corner; signoff prints it and does not gate it, and it is listed in `signoff/pending`. A second clean-clone run, CI-d70f225, of the commit that aims the DAC2 capacitor fault at a row at tt alone, gave every row figure identical, met the new row dac2_coefficient_typical with 0.408, and ended SIGNOFF PASS for both configurations in 1677 s of `make test`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -96,24 +96,24 @@ The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC 
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-2a843a8 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The sign-off runs took 172.7 core-minutes in all, and `make test` 1885 s on 8 cores, over the 30 minutes that CI must stay under. The planted faults took 330 s of it, because the DAC2 capacitor fault reran its row at four corners on two slots. The next commit aims that fault at a row of the dac2 testbench at tt alone, dac2_coefficient_typical, as the row conversion_typical does for the conversion. No solver setting or record length was loosened for time, so no check against a tight run was needed.
+The wall time of each sign-off run in CI-d70f225 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The sign-off runs took 173.2 core-minutes in all, and `make test` 1677 s on 8 cores, under the 30 minutes that CI must stay under. In CI-2a843a8 it had taken 1885 s, 330 s of it the planted faults, because the DAC2 capacitor fault reran its row at four corners on two slots. With that fault aimed at dac2_coefficient_typical, one run at tt, as the row conversion_typical does for the conversion, the faults took 98 s. No solver setting or record length was loosened for time, so no check against a tight run was needed.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 879 s | 815 s | 794 s | 762 s |
-| dac1 | 2344 s (30 runs) |  |  |  |
-| dac2 | 160 s | 150 s | 140 s | 239 s |
-| decimator | 16 s |  |  |  |
-| decimator_flow | 515 s |  |  |  |
-| flow | 70 s |  |  |  |
+| conversion | 899 s | 840 s | 807 s | 803 s |
+| dac1 | 2384 s (30 runs) |  |  |  |
+| dac2 | 149 s | 128 s | 118 s | 221 s |
+| decimator | 18 s |  |  |  |
+| decimator_flow | 554 s |  |  |  |
+| flow | 63 s |  |  |  |
 | integrator | 2 s | 2 s | 2 s | 2 s |
 | logic | 1 s |  |  |  |
-| model | 321 s | 301 s | 292 s | 295 s |
-| offset | 282 s (30 runs) | 296 s (30 runs) | 264 s (30 runs) | 313 s (30 runs) |
-| power | 204 s |  |  |  |
-| pulse_width | 181 s | 162 s | 218 s | 218 s |
-| stability | 14 s | 16 s | 13 s | 14 s |
-| startup | 16 s | 19 s | 14 s | 14 s |
+| model | 312 s | 291 s | 274 s | 282 s |
+| offset | 278 s (30 runs) | 287 s (30 runs) | 282 s (30 runs) | 301 s (30 runs) |
+| power | 190 s |  |  |  |
+| pulse_width | 191 s | 156 s | 216 s | 218 s |
+| stability | 14 s | 16 s | 14 s | 14 s |
+| startup | 16 s | 16 s | 13 s | 13 s |
 
 ## 2 Decimation filter
 
