@@ -528,10 +528,11 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
        corners and an 8-code trim search would take CI to 45 to 65
        minutes.
      - medium
-     - The base mode stays whole in CI. The decimator's bench and flow run
-       in CI, and the DAC2 capacitor fault was moved from the model bench
-       at four corners to one dac2 run at tt (row
-       dac2_coefficient_typical).
+     - Open until the CHOP and TRIM modes are built, whose rows will run
+       at tt and one slow corner in CI. The base mode stays whole in CI.
+       The decimator's bench and flow were added to it, and the DAC2
+       capacitor fault was moved from the model bench at four corners to
+       one dac2 run at tt (row dac2_coefficient_typical) to make room.
      - The README's table of bench times. In CI-2a843a8 make test took
        1885 s, 330 s of it the planted faults. With the DAC2 capacitor
        fault aimed at row dac2_coefficient_typical, CI-d70f225 took 1677 s,
