@@ -536,4 +536,6 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
      - The README's table of bench times. In CI-2a843a8 make test took
        1885 s, 330 s of it the planted faults. With the DAC2 capacitor
        fault aimed at row dac2_coefficient_typical, CI-d70f225 took 1677 s,
-       98 s of it the faults, with every row figure unchanged.
+       98 s of it the faults, with every row figure unchanged, but
+       CI-2b35db8 took 1935 s on the same benches, every bench 10% to 20%
+       slower. Pending row ci_time.

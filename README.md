@@ -96,7 +96,7 @@ The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC 
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-d70f225 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The sign-off runs took 173.2 core-minutes in all, and `make test` 1677 s on 8 cores, under the 30 minutes that CI must stay under. In CI-2a843a8 it had taken 1885 s, 330 s of it the planted faults, because the DAC2 capacitor fault reran its row at four corners on two slots. With that fault aimed at dac2_coefficient_typical, one run at tt, as the row conversion_typical does for the conversion, the faults took 98 s. No solver setting or record length was loosened for time, so no check against a tight run was needed.
+The wall time of each sign-off run in CI-d70f225 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The sign-off runs took 173.2 core-minutes in all, and `make test` 1677 s on 8 cores, under the 30 minutes that CI must stay under. In CI-2a843a8 it had taken 1885 s, 330 s of it the planted faults, because the DAC2 capacitor fault reran its row at four corners on two slots. With that fault aimed at dac2_coefficient_typical, one run at tt, as the row conversion_typical does for the conversion, the faults took 98 s. No solver setting or record length was loosened for time, so no check against a tight run was needed. The margin is not reliable: CI-2b35db8, a clean-clone run of the next commit with the same benches and identical figures, took 1935 s, with every bench 10% to 20% slower (238 against 204 core-minutes of CPU), so CI time stands in `signoff/pending`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
