@@ -127,6 +127,23 @@ spectrum: setup $(MERGED)
 datasheet: setup
 	$(PYTHON) tools/datasheet_plots.py --model build/model/spectrum --signoff build/signoff/seam --out doc
 
+# CHOP mode at every corner: the offset testbench with 30 samples and the
+# conversion, into doc/chop.md
+CHOP_CORNERS := tt,ss_cold,ss_hot,ff_hot
+.PHONY: chop drift drift-chop
+chop: setup $(MERGED)
+	rm -rf build/chop
+	-$(SIGNOFF) sim $(CONFIG) offset_chop --corner $(CHOP_CORNERS) --samples 30 --out build/chop/offset
+	-$(SIGNOFF) sim $(CONFIG) conversion_chop --corner $(CHOP_CORNERS) --out build/chop/conversion
+	$(PYTHON) tools/chop_record.py build/chop doc/chop.md
+
+# offset drift from -40 C to 105 C, 30 samples at tt, both modes
+drift: setup $(MERGED)
+	$(PYTHON) tools/drift.py --bench offset --figure offset_pct --out doc/drift_offset.md
+
+drift-chop: setup $(MERGED)
+	$(PYTHON) tools/drift.py --bench offset_chop --figure offset_pct --out doc/drift_offset_chop.md
+
 # wall time of every run of the last sign-off
 times:
 	$(PYTHON) tools/bench_times.py

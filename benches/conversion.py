@@ -3,6 +3,7 @@
 # conversion.py    whole-modulator DC conversion on transistors
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -25,16 +26,21 @@ RESET       = 2
 # the phase gates release the DACs
 RELEASE     = 1.25
 SETTLE      = 24
-BITS        = 5 * DECIMATION + 1
+BITS        = 4 * DECIMATION + 1
 INPUTS      = (-0.5, 0.0, 0.5)
 # RATIO code of the decimator run on each bitstream, R = 64
 READING_CODE = 0
 
-# This run is 350 clock periods of the whole circuit, so it trades the
+# This run is 284 clock periods of the whole circuit, so it trades the
 # short benches' reltol of 1e-4 for 1e-3 and a looser truncation error.
 OPTIONS = ".option reltol=1e-3 trtol=20 method=gear"
 
 TOP = "xdut.xseam"
+
+# CHOP port level, 1 with --chop. The CHOP rows run at two corners, so
+# their record holds two sinc2 words at R = 64, without decimator words.
+CHOP = 0
+CHOP_BITS = 2 * DECIMATION + 1
 
 # Integrator 1 devices probed by name. The core's devices are renumbered when
 # the extracted core stands in, so their V_ds comes from node voltages and
@@ -42,10 +48,10 @@ TOP = "xdut.xseam"
 DEVICES = ["xint1.xmcp", "xint1.xmcn", "xint1.xmpcp", "xint1.xmpcn",
            "xint1.xmbp", "xint1.xmbn", "xint1.xmlbp", "xint1.xmlbn"]
 CORE = {
-    "xcore.xmn1p": ("inp", f"{TOP}.xcore.sn1p", "xbias.xms1"),
-    "xcore.xmn1n": ("inn", f"{TOP}.xcore.sn1n", "xbias.xms1"),
-    "xcore.xmp1p": (f"{TOP}.xcore.sp1p", f"{TOP}.z1p", "xbias.xmp1"),
-    "xcore.xmp1n": (f"{TOP}.xcore.sp1n", f"{TOP}.z1n", "xbias.xmp1"),
+    "xcore.xmn1p": (f"{TOP}.d1p", f"{TOP}.xcore.sn1p", "xbias.xms1"),
+    "xcore.xmn1n": (f"{TOP}.d1n", f"{TOP}.xcore.sn1n", "xbias.xms1"),
+    "xcore.xmp1p": (f"{TOP}.xcore.sp1p", f"{TOP}.l1p", "xbias.xmp1"),
+    "xcore.xmp1n": (f"{TOP}.xcore.sp1n", f"{TOP}.l1n", "xbias.xmp1"),
 }
 
 
@@ -77,7 +83,7 @@ def simulate(name, body):
 
 def full_scale():
     """DAC1 charge a period at DC over T at this corner, in A, and the DAC1 figures, from the dac1 testbench."""
-    found = model.dac1_bench(lambda name, body: simulate("full_scale", body)[1])
+    found = model.dac1_bench(lambda name, body: simulate("full_scale", body)[1], chop=bool(CHOP))
     return found["dc_full_scale_ua"] * 1e-6, found
 
 
@@ -129,7 +135,8 @@ rinn    inn   0     1meg
 cinn    inn   0     2p
 iinp    0     inp   pwl(0 0 {{{RELEASE}*period}} 0 {{{RELEASE}*period+1n}} {current:.6e})
 iinn    inn   0     pwl(0 0 {{{RELEASE}*period}} 0 {{{RELEASE}*period+1n}} {current:.6e})
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
+vchop   chop  0     pwl(0 0 100p {{{CHOP}*vdd}})
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop seam
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 .control
 save {columns}
@@ -145,7 +152,7 @@ wrdata input{index}.txt {columns}
     first = RESET + SETTLE
     bits = seam.output_bits(time, wave["dout"], PERIOD, first, BITS, vdd)
     decoded = seam.dc_decode(bits, DECIMATION)
-    words, mismatches = reading(index, time, wave["dout"], vdd)
+    words, mismatches = reading(index, time, wave["dout"], vdd) if not CHOP else ([], 0)
     errors = seam.polarity_errors(time, bits, wave["fb1s"], wave["fb1c"], PERIOD, first, vdd)
 
     settled = time >= first * PERIOD
@@ -198,6 +205,12 @@ def kind(device):
 # ----------------------------------------------------------------------------
 
 def main():
+    global CHOP, BITS
+    parser = argparse.ArgumentParser(description="DC conversion of the whole modulator on transistors")
+    parser.add_argument("--chop", action="store_true", help="CHOP high, the chopped first integrator")
+    if parser.parse_args().chop:
+        CHOP, BITS = 1, CHOP_BITS
+
     scale, found = full_scale()
     if not 5e-6 < scale < 20e-6:
         raise seam.MeasurementError(f"full scale of {scale:.3e} A is outside any working range")
@@ -212,18 +225,27 @@ def main():
         runs = {pool.submit(convert, index, fraction * scale): index for index, fraction in enumerate(INPUTS)}
         parameter_runs = [pool.submit(bench, lambda name, body: simulate(name, body)[1])
                           for bench in model.PARAMETER_BENCHES if bench is not model.dac1_bench]
+        # CHOP mode also measures the straight full scale, so that one run
+        # gives the change the chopper makes
+        straight = pool.submit(model.dac1_bench, lambda name, body: simulate("full_scale_straight", body)[1]) if CHOP else None
         for run in as_completed(runs):
             index = runs[run]
             results[index] = run.result()
             print(f"decoded_{labels[INPUTS[index]]} = {results[index]['decoded']:.5f}", flush=True)
-            print(f"reading_{labels[INPUTS[index]]} = {seam.fraction(results[index]['words'][-1]):.6f}", flush=True)
+            if not CHOP:
+                print(f"reading_{labels[INPUTS[index]]} = {seam.fraction(results[index]['words'][-1]):.6f}", flush=True)
         for run in parameter_runs:
             found.update(run.result())
+        if straight:
+            straight_scale = straight.result()["dc_full_scale_ua"] * 1e-6
+            print(f"full_scale_straight_ua = {straight_scale * 1e6:.4f}")
+            print(f"full_scale_change_pct = {(scale / straight_scale - 1) * 100:.4f}")
 
     # model at the same inputs, without noise or jitter like the transistor runs
     values = model.parameters(found, noise=False)
     image = model.compile_model(Path(os.environ["SIGNOFF_DIR"]) / "model")
-    decoded = [model.dc_run(image, values, fraction, f"model_{labels[fraction]}", scale=scale)[0]
+    mode = {"chop": True} if CHOP else {}
+    decoded = [model.dc_run(image, values, fraction, f"model_{labels[fraction]}", bits=BITS, scale=scale, **mode)[0]
                for fraction in INPUTS]
     for fraction, value in zip(INPUTS, decoded):
         print(f"model_decoded_{labels[fraction]} = {value:.5f}")
@@ -249,8 +271,9 @@ def main():
     gaps = np.concatenate([result["gaps"] for result in results])
     print(f"t_no_min_ns = {np.min(gaps) * 1e9:.4f}")
     print(f"t_no_max_ns = {np.max(gaps) * 1e9:.4f}")
-    print(f"decimator_words = {sum(len(result['words']) for result in results)}")
-    print(f"decimator_mismatches = {sum(result['mismatches'] for result in results)}")
+    if not CHOP:
+        print(f"decimator_words = {sum(len(result['words']) for result in results)}")
+        print(f"decimator_mismatches = {sum(result['mismatches'] for result in results)}")
     print(f"model_error_pct = {model_error * 100:.4f}")
     print(f"model_worst_input_fs = {INPUTS[model_worst]:.2f}")
 

@@ -105,7 +105,7 @@ vx2n    x2n   0     0.36
 .include ../circuits/bias.spice
 
 xbias   vdd 0 vrefp vrefn vbp vbp vbn vsn1 vpl1 vcp1 vcm1 vcm2                  bias
-xcore   vdd 0 vrefp vrefn x1p x1n z1p z1n x2p x2n
+xcore   vdd 0 vrefp vrefn x1p x1n x1p x1n z1p z1n x2p x2n
 +       pre preb fb1s fb1c fb2s fb2c vsn1 vpl1                                  seam_core
 
 * wire loads between blocks

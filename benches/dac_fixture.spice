@@ -16,6 +16,7 @@
 .param trim      = 0
 .param ones      = 2
 .param step      = 0
+.param chop      = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, references, clock, reset and decisions
@@ -60,13 +61,16 @@ cinn    x1n   0     2p
 * ----------------------------------------------------------------------------
 
 xbias   vdd 0 vrefp vrefn vbp vbp vbn vsn1 vpl1 vcp1 vcm1 vcm2                  bias
-xcore   vdd 0 vrefp vrefn c1p c1n z1p z1n c2p c2n
+xcore   vdd 0 vrefp vrefn c1p c1n d1p d1n l1p l1n c2p c2n
 +       pre preb fb1s fb1c fb2s fb2c vsn1 vpl1                                  seam_core
-xint1   vdd 0 x1p x1n z1p z1n x2p x2n vbp vbn vcp1 vcm1 cmg1 cmg1
+xchop   vdd 0 c1p c1n d1p d1n z1p z1n l1p l1n chs chc cls clc                   chopper
+xint1   vdd 0 x1p x1n z1p z1n l1p l1n x2p x2n vbp vbn vcp1 vcm1 cmg1 cmg1
 +       gp1 gp1 gn1 gn1                                                         integrator1
 xint2   vdd 0 x2p x2n compp compn vbp vbn vsn1 vpl1 vcp1 vcm2 cmg2 cmg2         integrator2
 xcomp   vdd 0 compp compn ckc rst_n qcomp qbcomp                                comparator
-xphase  vdd 0 clk rst_n q qb pre preb fb1s fb1c fb2s fb2c ckc dout              phase_gates
+xphase  vdd 0 clk rst_n chop q qb pre preb fb1s fb1c fb2s fb2c ckc dout
++       chs chc cls clc                                                         phase_gates
+vchop   chop  0     pwl(0 0 100p {chop * vdd})
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 vx1p    c1p   x1p   0
@@ -101,3 +105,11 @@ cw23 vcm1  0 20f
 cw24 vcm2  0 20f
 cw25 cmg1  0 20f
 cw26 cmg2  0 20f
+cw27 d1p   0 20f
+cw28 d1n   0 20f
+cw29 l1p   0 20f
+cw30 l1n   0 20f
+cw31 chs   0 20f
+cw32 chc   0 20f
+cw33 cls   0 20f
+cw34 clc   0 20f

@@ -36,6 +36,13 @@ TWINS = {"xqb_n": "xq_n", "xselect_c": "xselect_s", "xcrossed_n": "xstraight_n",
 # lets precharge start while that DAC is still on.
 DRIVERS = {1: ["xfb1s", "xfb1c"], 2: ["xfb2s", "xfb2c"]}
 
+# The chopper gates may move only within a window after CLK falls, the
+# longest sum of cell delays through xchop_clock, the phase flop, a gate and
+# its driver, or after a CHOP change, through xchop_n or the flop's reset
+# instead. With every cell at CELL_DELAY the windows are four and three cells.
+CHOPPER_BRANCHES = [("xsink_straight", "xchs"), ("xsink_crossed", "xchc"),
+                    ("xload_straight", "xcls"), ("xload_crossed", "xclc")]
+
 # A DC input of 0.3 FS gives the model's decisions runs of equal bits,
 # where an idle input would give a short repeating pattern.
 PLUSARGS = ["+dc_input=3e-6"]
@@ -119,7 +126,9 @@ def instances(rtl):
 
 def runs(names):
     """The equal-delay run, then two runs a seed, one with each DAC's drivers slower."""
-    missing = (set(TWINS) | set(TWINS.values()) | {name for pair in DRIVERS.values() for name in pair}) - set(names)
+    needed = set(TWINS) | set(TWINS.values()) | {name for group in DRIVERS.values() for name in group}
+    needed |= {name for branch in CHOPPER_BRANCHES for name in branch} | {"xchop_clock", "xchop_phase", "xchop_n"}
+    missing = needed - set(names)
     if missing:
         raise BenchError(f"{DESIGN[0]} has no instances {sorted(missing)}")
     found = [("equal", {name: CELL_DELAY for name in names})]
@@ -131,6 +140,14 @@ def runs(names):
             delays = {name: drawn[name] + (DRIVER_LOAD if name in drivers else 0.0) for name in names}
             found.append((f"seed_{seed}_dac{slow}_slow", delays))
     return found
+
+
+def chopper_windows(delays):
+    """Windows (ns) after CLK falls and after a CHOP change in which the chopper gates may move."""
+    branch = max(delays[gate] + delays[driver] for gate, driver in CHOPPER_BRANCHES)
+    toggle = delays["xchop_clock"] + delays["xchop_phase"] + branch
+    settle = max(delays["xchop_n"], delays["xchop_phase"]) + branch
+    return toggle, settle
 
 
 def delay_file(top, delays, folder):
@@ -164,6 +181,8 @@ def bench(top, source, cells, folder, delays, drawn):
         defines = ["-DDRAWN", f"-DLEAST_GAP={min(delays.values()):.3f}", f"-DSETTLE={sum(delays.values()):.3f}"]
     else:
         defines = [f"-DLEAST_GAP={CELL_DELAY}", f"-DSETTLE={EQUAL_SETTLE}"]
+    toggle, settle = chopper_windows(delays)
+    defines += [f"-DCHOP_TOGGLE={toggle:.3f}", f"-DCHOP_SETTLE={settle:.3f}"]
     run(["iverilog", "-g2012", *defines, "-o", str(image), "-s", top, "-s", "cell_delays"]
         + [str(path) for path in sources + [delay_file(top, delays, folder)]],
         folder / f"{top}.compile.log")
@@ -185,7 +204,9 @@ def main():
     for name, delays in runs(instances(rtl)):
         folder = work / name
         folder.mkdir(exist_ok=True)
-        print(f"{name}: cell delays {min(delays.values()):.3f} to {max(delays.values()):.3f} ns")
+        toggle, settle = chopper_windows(delays)
+        print(f"{name}: cell delays {min(delays.values()):.3f} to {max(delays.values()):.3f} ns, "
+              f"chopper windows {toggle:.3f} ns after CLK falls and {settle:.3f} ns after CHOP moves")
         totals += [bench(top, source, cells, folder, delays, name != "equal") for top, source in BENCHES.items()]
     print_totals(totals)
 

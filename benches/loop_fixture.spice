@@ -30,7 +30,7 @@ rdac2   x2p   x2n   {1/(32e6*157e-15)}
 * Modulator, stages joined through ammeters
 * ----------------------------------------------------------------------------
 
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout vbp vbp cmg1 cmg1 cmg2 cmg2
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop vbp vbp cmg1 cmg1 cmg2 cmg2
 +       o1p o1n x2p x2n o2p o2n compp compn gp gp gn gn  seam_open
 vo1p    o1p   x2p   0
 vo1n    o1n   x2n   0

@@ -14,7 +14,7 @@ xrst    rst_n rst0  vdd 0 sg13g2_buf_1
 * differential input current, i_d a leg
 iin     inn   inp   dc 0
 
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop seam
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 * full scale at this corner from a lone DAC1 capacitor

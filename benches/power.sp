@@ -16,7 +16,7 @@ xrst    rst_n rst0  vbench 0 sg13g2_buf_1
 
 iin     inn   inp   dc 0
 
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop seam
 xload   dq    dqn   clk dout rst_n vbench 0 sg13g2_dfrbp_1
 
 .control

@@ -35,7 +35,7 @@ ibp     0     gp    dc 0 ac 0
 vbn     gn    bon   dc 0 ac 0 0
 ibn     0     gn    dc 0 ac 0 0
 
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout o1 g1 o2 g2 o3 g3
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop o1 g1 o2 g2 o3 g3
 +       x2p x2n x2p x2n compp compn compp compn bop gp bon gn  seam_open
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 

@@ -26,8 +26,9 @@ cinn    inn   0     2p
 * clock stopped low, reset released with the supply
 xclk    clk   0     vdd 0 sg13g2_buf_4
 xrst    rst_n vdd   vdd 0 sg13g2_buf_1
+vchop   chop  0     0
 
-xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout seam
+xdut    vdd 0 inp inn clk rst_n vrefp vrefn dout chop seam
 xload   dq    dqn   clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 .control

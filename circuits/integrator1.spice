@@ -3,7 +3,7 @@
 * integrator1.spice    first current-mode integrator, sources excluded
 * ----------------------------------------------------------------------------
 
-.subckt integrator1 VDD VSS X1P X1N Z1P Z1N OUTP OUTN VBP VBN VCP1 VCM1
+.subckt integrator1 VDD VSS X1P X1N Z1P Z1N L1P L1N OUTP OUTN VBP VBN VCP1 VCM1
 + CMO1 CMG1 BOP GP BON GN
 
 * ----------------------------------------------------------------------------
@@ -39,10 +39,11 @@ XMCN   Y1N   GN    X1N   VSS   sg13_lv_nmos  w=480u  l=1u    ng=120 as=92.4p  ad
 * Load cascodes and CMFB sources
 * ----------------------------------------------------------------------------
 
+* The CMFB sources join the core's loads on L1, ahead of the chopper.
 XMPCP  Y1P   VCP1  Z1P   VDD   sg13_lv_pmos  w=768u  l=1u    ng=192 as=147.1p ad=145.9p ps=849.6u pd=841.0u  ; twelve times the bias replica, V_dsat 0.16 V at ss_hot
 XMPCN  Y1N   VCP1  Z1N   VDD   sg13_lv_pmos  w=768u  l=1u    ng=192 as=147.1p ad=145.9p ps=849.6u pd=841.0u  ; matched to XMPCP
-XMQP   Z1P   CMG1  SQP   VDD   sg13_lv_pmos  w=80u   l=2u    ng=20  as=16.4p  ad=15.2p  ps=96.2u  pd=87.6u   ; 20 uA, 160 um2 for offset
-XMQN   Z1N   CMG1  SQN   VDD   sg13_lv_pmos  w=80u   l=2u    ng=20  as=16.4p  ad=15.2p  ps=96.2u  pd=87.6u   ; matched to XMQP
+XMQP   L1P   CMG1  SQP   VDD   sg13_lv_pmos  w=80u   l=2u    ng=20  as=16.4p  ad=15.2p  ps=96.2u  pd=87.6u   ; 20 uA, 160 um2 for offset
+XMQN   L1N   CMG1  SQN   VDD   sg13_lv_pmos  w=80u   l=2u    ng=20  as=16.4p  ad=15.2p  ps=96.2u  pd=87.6u   ; matched to XMQP
 XRQP   VDD   SQP   VSS         rppd          w=2.3u  l=21.8u b=0                                          ; 50 mV, 50 um2 for offset
 XRQN   VDD   SQN   VSS         rppd          w=2.3u  l=21.8u b=0                                          ; matched to XRQP
 

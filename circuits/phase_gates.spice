@@ -3,7 +3,8 @@
 * phase_gates.spice    DAC phase generator, decision steering and output flop
 * ----------------------------------------------------------------------------
 
-.subckt phase_gates VDD VSS CLK RST_N Q QB PRE PREB FB1S FB1C FB2S FB2C CKC DOUT
+.subckt phase_gates VDD VSS CLK RST_N CHOP Q QB PRE PREB FB1S FB1C FB2S FB2C CKC DOUT
++ CHS CHC CLS CLC
 
 * clock and reset
 * RST_N is asserted at once but released on a rising edge of CLK. Released
@@ -68,32 +69,66 @@ xckc            CKC            CLK            VDD VSS                           
 * DOUT leaves reset with the phases, so its first bit is the first fed back.
 xdout           DOUT           dout_n         clock_n        Q              run      VDD VSS  sg13g2_dfrbp_1   ; one flop load on DOUT
 
+* chopper phase
+* The phase toggles on CLK falling, half a period after the last pulse, where
+* X1 has settled most. CHOP low clears it and also holds both choppers
+* straight through their gates. RST_N leaves it running, so the chopper can
+* run while the DACs are parked. The flop has its own clock inverter, so
+* that clock_n, which times PREB, keeps the load its handshake was timed on.
+xchop_clock     chop_clock     CLK            VDD VSS                                         sg13g2_inv_1     ; one flop clock pin
+xchop_phase     chop_phase     chop_phase_n   chop_clock     chop_phase_n   CHOP     VDD VSS  sg13g2_dfrbp_1   ; cleared while CHOP is low
+xchop_n         chop_n         CHOP           VDD VSS                                         sg13g2_inv_1     ; static
+
+* chopper switch drivers
+* A sink switch turns on as its gate rises and a load switch as its gate
+* falls. The straight gate of each pair comes from Q_N through a NOR, with an
+* inverting driver for the sinks and a buffer for the loads. Q_N switches
+* before Q, so the straight switch turns on early, and the NOR rises slowly,
+* so it turns off late. Each pair then overlaps at mid-rail instead of
+* leaving a gap, in which a sink or load drain would float.
+xsink_straight  sink_straight_n chop_n        chop_phase_n   VDD VSS                          sg13g2_nor2_2    ; x2 drives an inv_8 input
+xsink_crossed   sink_crossed_n CHOP           chop_phase     VDD VSS                          sg13g2_nand2_2   ; x2 drives an inv_8 input
+xload_straight  load_straight_n chop_n        chop_phase_n   VDD VSS                          sg13g2_nor2_2    ; as xsink_straight, so both pairs switch together
+xload_crossed   load_crossed_n CHOP           chop_phase     VDD VSS                          sg13g2_nand2_2   ; as xsink_crossed, so both pairs switch together
+xchs            CHS            sink_straight_n VDD VSS                                        sg13g2_inv_8     ; 2 x 48 um NMOS plus wire, 0.19 ns edge at ss_hot
+xchc            CHC            sink_crossed_n VDD VSS                                         sg13g2_inv_8     ; matched to xchs
+xcls            CLS            load_straight_n VDD VSS                                        sg13g2_buf_8     ; 2 x 128 um PMOS plus wire, 0.33 ns edge at ss_hot
+xclc            CLC            load_crossed_n VDD VSS                                         sg13g2_buf_8     ; matched to xcls
+
 * wire loads
 * Routed wire capacitance of each inner net, from the SPEF of the flow run
 * (flow/run_flow.py) of these cells, rounded up to 0.5 fF. The nets that
 * leave the block carry their 20 fF in seam.spice, DOUT here.
-cclock_n           clock_n           VSS      2f
+cclock_n           clock_n           VSS      2.5f
 crun               run               VSS      2.5f
-creset             reset             VSS      3f
+creset             reset             VSS      2f
 cprecharge_n       precharge_n       VSS      0.5f
 cprecharge         precharge         VSS      1f
 cfeedback          feedback          VSS      2f
 cq_n               q_n               VSS      0.5f
 cqb_n              qb_n              VSS      0.5f
-cselect_s          select_s          VSS      3f
-cselect_c          select_c          VSS      3.5f
-cstraight_n        straight_n        VSS      4f
+cselect_s          select_s          VSS      2f
+cselect_c          select_c          VSS      3f
+cstraight_n        straight_n        VSS      3f
 ccrossed_n         crossed_n         VSS      5f
-cdac1_idle         dac1_idle         VSS      1.5f
-cdac2_idle         dac2_idle         VSS      0.5f
+cdac1_idle         dac1_idle         VSS      0.5f
+cdac2_idle         dac2_idle         VSS      1f
 cdac_busy_early    dac_busy_early    VSS      1f
-cdac_busy_delayed  dac_busy_delayed  VSS      2f
+cdac_busy_delayed  dac_busy_delayed  VSS      1.5f
 cdac_busy_held     dac_busy_held     VSS      1f
-cdac_busy          dac_busy          VSS      1f
-cdac_idle          dac_idle          VSS      1f
-cprecharge_idle    precharge_idle    VSS      1f
-cprecharge_busy    precharge_busy    VSS      1f
+cdac_busy          dac_busy          VSS      2f
+cdac_idle          dac_idle          VSS      0.5f
+cprecharge_idle    precharge_idle    VSS      0.5f
+cprecharge_busy    precharge_busy    VSS      1.5f
 cdout_n            dout_n            VSS      0.5f
+cchop_clock        chop_clock        VSS      0.5f
+cchop_phase        chop_phase        VSS      1f
+cchop_phase_n      chop_phase_n      VSS      2f
+cchop_n            chop_n            VSS      1.5f
+csink_straight_n   sink_straight_n   VSS      1f
+csink_crossed_n    sink_crossed_n    VSS      1f
+cload_straight_n   load_straight_n   VSS      0.5f
+cload_crossed_n    load_crossed_n    VSS      1f
 cdout              DOUT              VSS      20f
 
 .ends phase_gates

@@ -3,7 +3,7 @@
 * seam_core.spice    exponential DACs and integrator 1 sources
 * ----------------------------------------------------------------------------
 
-.subckt seam_core VDD VSS VREFP VREFN X1P X1N Z1P Z1N X2P X2N
+.subckt seam_core VDD VSS VREFP VREFN X1P X1N D1P D1N L1P L1N X2P X2N
 + PRE PREB FB1S FB1C FB2S FB2C VSN1 VPL1
 
 * ----------------------------------------------------------------------------
@@ -48,17 +48,18 @@ XMS2BP  BR2   FB2C   X2P    VSS    sg13_lv_nmos  w=12u   l=0.13u  ng=6   as=2.88
 * Integrator 1 sources, 0.12 V on each rppd pair
 * ----------------------------------------------------------------------------
 
-* sinks, twelve times the bias replica
-XMN1P   X1P   VSN1   SN1P   VSS    sg13_lv_nmos  w=480u  l=5u     ng=120 as=92.4p  ad=91.2p  ps=534.2u  pd=525.6u  ; 2400 um2 for offset, V_dsat 0.17 V at ss_hot
-XMN1N   X1N   VSN1   SN1N   VSS    sg13_lv_nmos  w=480u  l=5u     ng=120 as=92.4p  ad=91.2p  ps=534.2u  pd=525.6u  ; matched to XMN1P
+* sinks, twelve times the bias replica, drains to X1 through the chopper
+XMN1P   D1P   VSN1   SN1P   VSS    sg13_lv_nmos  w=480u  l=5u     ng=120 as=92.4p  ad=91.2p  ps=534.2u  pd=525.6u  ; 2400 um2 for offset, V_dsat 0.17 V at ss_hot
+XMN1N   D1N   VSN1   SN1N   VSS    sg13_lv_nmos  w=480u  l=5u     ng=120 as=92.4p  ad=91.2p  ps=534.2u  pd=525.6u  ; matched to XMN1P
 XRN1PA  SN1P  VSS    VSS           rppd          w=6u    l=45.6u  b=0                                          ; two 2 k halves, 547 um2 for 0.05% a source
 XRN1PB  SN1P  VSS    VSS           rppd          w=6u    l=45.6u  b=0                                          ; second half of XRN1PA
 XRN1NA  SN1N  VSS    VSS           rppd          w=6u    l=45.6u  b=0                                          ; matched to XRN1PA
 XRN1NB  SN1N  VSS    VSS           rppd          w=6u    l=45.6u  b=0                                          ; matched to XRN1PA
 
-* loads, 100 uA, ten times the bias replica, 0.08 V on each rppd pair
-XMP1P   Z1P   VPL1   SP1P   VDD    sg13_lv_pmos  w=960u  l=4u     ng=240 as=183.6p ad=182.4p ps=1060u   pd=1051u   ; V_dsat 0.17 V at ss_hot
-XMP1N   Z1N   VPL1   SP1N   VDD    sg13_lv_pmos  w=960u  l=4u     ng=240 as=183.6p ad=182.4p ps=1060u   pd=1051u   ; matched to XMP1P
+* loads, 100 uA, ten times the bias replica, 0.08 V on each rppd pair,
+* drains to Z1 through the chopper
+XMP1P   L1P   VPL1   SP1P   VDD    sg13_lv_pmos  w=960u  l=4u     ng=240 as=183.6p ad=182.4p ps=1060u   pd=1051u   ; V_dsat 0.17 V at ss_hot
+XMP1N   L1N   VPL1   SP1N   VDD    sg13_lv_pmos  w=960u  l=4u     ng=240 as=183.6p ad=182.4p ps=1060u   pd=1051u   ; matched to XMP1P
 XRP1PA  VDD   SP1P   VSS           rppd          w=6u    l=36.5u  b=0                                          ; two 1.6 k halves, 438 um2 for 0.06% a source
 XRP1PB  VDD   SP1P   VSS           rppd          w=6u    l=36.5u  b=0                                          ; second half of XRP1PA
 XRP1NA  VDD   SP1N   VSS           rppd          w=6u    l=36.5u  b=0                                          ; matched to XRP1PA

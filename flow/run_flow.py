@@ -34,6 +34,7 @@ PAIRS = [f"{a}_{b}" for p in ("PRE", "PREB") for f in ("FB1S", "FB1C", "FB2S", "
          for a, b in ((p, f), (f, p))]
 CHECKS = ["flops", "steer_xstraight_n", "steer_xcrossed_n"] + PAIRS
 CORNERS = ("slow", "fast")
+CHOPPER_PORTS = ("CHS", "CHC", "CLS", "CLC")
 
 # non-overlap at the switch gates, both ways (ns)
 T_MIN = 0.3
@@ -132,7 +133,10 @@ def timing(break_pin):
     figures = {}
     for kind, corner, name, cut, value in re.findall(r"^slack (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
         figures[kind, corner, name] = None if value == "none" else float(value)
-    return figures
+    chopper = {}
+    for corner, port, cut, early, late in re.findall(r"^chopper (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        chopper[corner, port] = tuple(None if value == "none" else float(value) for value in (early, late))
+    return figures, chopper
 
 
 # ----------------------------------------------------------------------------
@@ -152,8 +156,12 @@ def main():
 
     # Each figure takes its worst over the cuts at which its paths are whole.
     worst = {}
+    chopper = {}
     for break_pin in LOOP_PINS:
-        for key, value in timing(break_pin).items():
+        slacks, delays = timing(break_pin)
+        if break_pin == "none":
+            chopper = delays
+        for key, value in slacks.items():
             if value is None:
                 continue
             better = max if key[0] == "gap_max" else min
@@ -197,6 +205,19 @@ def main():
     figures["nonoverlap_min_ns"] = min(worst["gap_min", c, p][0] for c in CORNERS for p in PAIRS)
     figures["nonoverlap_max_ns"] = max(worst["gap_max", c, p][0] for c in CORNERS for p in PAIRS)
     figures["route_violations"] = violations
+
+    # The chopper gates have no requirement, so their delays from the
+    # falling CLK edge are printed for information alone.
+    unread = [f"{corner} {port}" for corner in CORNERS for port in CHOPPER_PORTS
+              if None in chopper.get((corner, port), (None, None))]
+    if unread:
+        raise FlowError("no chopper gate delay for " + ", ".join(unread))
+    for corner in CORNERS:
+        for port in CHOPPER_PORTS:
+            early, late = chopper[corner, port]
+            print(f"flow: chopper {corner:4s} {port}  {early:.4f} to {late:.4f} ns after CLK falls")
+    figures["chopper_latest_slow_ns"] = max(chopper["slow", port][1] for port in CHOPPER_PORTS)
+    figures["chopper_earliest_fast_ns"] = min(chopper["fast", port][0] for port in CHOPPER_PORTS)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

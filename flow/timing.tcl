@@ -75,6 +75,41 @@ foreach corner $corners {
 }
 
 # ----------------------------------------------------------------------------
+# Chopper gates, for information
+# ----------------------------------------------------------------------------
+
+# The chopper gates have no timing requirement. Each is bounded loosely, and
+# its earliest and latest edges are read as delays from the falling CLK edge
+# that toggles the phase, with the real clock still in place.
+set chopper_ports {CHS CHC CLS CLC}
+set chopper_bound 100.0
+set_max_delay $chopper_bound -to [get_ports $chopper_ports]
+set_min_delay 0              -to [get_ports $chopper_ports]
+foreach corner $corners {
+    foreach port $chopper_ports {
+        set late none
+        set early none
+        foreach min_max {max min} {
+            foreach path [find_timing_paths -corner $corner -path_delay $min_max \
+                              -fall_from [get_clocks clk] -to [get_ports $port] \
+                              -group_path_count 100 -endpoint_path_count 4] {
+                set slack [get_property $path slack]
+                if {$min_max eq "max"} {
+                    set value [expr {$chopper_bound - $slack}]
+                    if {$late eq "none" || $value > $late} { set late $value }
+                } else {
+                    if {$early eq "none" || $slack < $early} { set early $slack }
+                }
+            }
+        }
+        foreach value {early late} {
+            if {[set $value] ne "none"} { set $value [format %.4f [set $value]] }
+        }
+        puts "chopper $corner $port $break_pin $early $late"
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Phases, with CLK as data
 # ----------------------------------------------------------------------------
 

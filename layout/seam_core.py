@@ -372,13 +372,13 @@ ROW_WIDTH = 140.0       # wanted width of the source rows
 
 # integrator 1 loads
 rows, fingers = rows_for("XMP1P", ROW_WIDTH)
-load_rows = [MosRow(items, straps(["SP1P", "Z1P", "Z1N", "SP1N"][::1 - 2 * (r % 2)], mos("XMP1P")[0]))
+load_rows = [MosRow(items, straps(["SP1P", "L1P", "L1N", "SP1N"][::1 - 2 * (r % 2)], mos("XMP1P")[0]))
              for r, items in enumerate(abba("XMP1P", "XMP1N", rows, fingers))]
 
 # integrator 1 sinks; the strap order flips on every other row, so that
-# X1P and X1N have the same neighbours over the block
+# D1P and D1N have the same neighbours over the block
 rows, fingers = rows_for("XMN1P", ROW_WIDTH)
-sink_rows = [MosRow(items, straps(["SN1P", "X1P", "X1N", "SN1N"][::1 - 2 * (r % 2)], mos("XMN1P")[0]))
+sink_rows = [MosRow(items, straps(["SN1P", "D1P", "D1N", "SN1N"][::1 - 2 * (r % 2)], mos("XMN1P")[0]))
              for r, items in enumerate(abba("XMN1P", "XMN1N", rows, fingers))]
 
 # source resistors, each pair in common centroid in its own ring
@@ -447,13 +447,16 @@ capacitor("XCD2", top2 + 0.9, -R2, R2)
 
 # integrator 1 sources, mirrored about the axis
 for sign, leg, plate in ((-1, "P", "T"), (1, "N", "B")):
-    trunk(f"Z1{leg}", 9 * sign, -1.0, load_rows[-1].ya + load_rows[-1].finger)
+    trunk(f"L1{leg}", 9 * sign, -1.0, load_rows[-1].ya + load_rows[-1].finger)
     trunk(f"SP1{leg}", 7 * sign, 0.0, max(load_resistors.strap_y.values()) + 0.5)
     trunk(f"SN1{leg}", 4 * sign, min(sink_resistors.strap_y.values()) - 0.5, sink_rows[-1].ya + sink_rows[-1].finger)
     trunk(f"{plate}R2", R2 * sign, dac2_row.ya, y_dac + 1.0)
 
+    # sink drains to the chopper, in line with the X1 trunks above them
+    trunk(f"D1{leg}", X1 * sign, sink_rows[0].ya, sink_rows[-1].ya + sink_rows[-1].finger)
+
     # X1 and DAC1 loop trunks reach over both DAC1 gate buses onto the tie stripes
-    trunk(f"X1{leg}", X1 * sign, sink_rows[0].ya, dac1_row.ya + dac1_row.finger + 1.5)
+    trunk(f"X1{leg}", X1 * sign, dac1_row.ya - 1.5, dac1_row.ya + dac1_row.finger + 1.5)
     trunk(f"{plate}R1", R1 * sign, dac1_row.ya - 1.5, y_dac + 1.0)
 
 # gates
@@ -500,8 +503,10 @@ ports = {
     "VREFN": ("Metal3", PRECHARGE + 5, precharge["VREFN"][1].ya + 1.5),
     "X1P":   ("Metal3", -X1, dac1_row.ya + 1.5),
     "X1N":   ("Metal3", X1, dac1_row.ya + 1.5),
-    "Z1P":   ("Metal3", -9, -0.5),
-    "Z1N":   ("Metal3", 9, -0.5),
+    "D1P":   ("Metal3", -X1, sink_rows[0].ya + 1),
+    "D1N":   ("Metal3", X1, sink_rows[0].ya + 1),
+    "L1P":   ("Metal3", -9, -0.5),
+    "L1N":   ("Metal3", 9, -0.5),
     "X2P":   ("Metal2", dac2_row.left + 0.5, dac2_row.ya + 0.24),
     "X2N":   ("Metal2", dac2_row.left + 0.5, dac2_row.ya + 1.26),
     "PRE":   ("Metal3", PRECHARGE, precharge["VREFN"][0].ya - 0.8),

@@ -7,6 +7,7 @@ module decimator (
     input  wire                RST_N,
     input  wire                DOUT,
     input  wire         [2:0]  RATIO,
+    input  wire                CHOP,
     output logic signed [37:0] DATA,
     output logic               VALID,
     output logic               OVER
@@ -22,6 +23,7 @@ module decimator (
 
     logic        running;
     logic  [2:0] ratio;
+    logic        chop;
     logic [11:0] count;
     logic        started;
     logic  [1:0] settling;
@@ -33,19 +35,22 @@ module decimator (
     // Restart
     // ------------------------------------------------------------------------
 
-    // RATIO must come from the CLK domain, because a change is found by
-    // comparing it with its value at the edge before. A restart clears the
-    // whole filter and drops the bit of its own edge.
+    // RATIO and CHOP must come from the CLK domain, because a change is
+    // found by comparing each with its value at the edge before. A restart
+    // clears the whole filter and drops the bit of its own edge.
     wire ratio_changed = RATIO != ratio;
-    wire restart       = !running || ratio_changed || RATIO == HOLD;
+    wire chop_changed  = CHOP != chop;
+    wire restart       = !running || ratio_changed || chop_changed || RATIO == HOLD;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             running <= 1'b0;
             ratio   <= HOLD;
+            chop    <= 1'b0;
         end else begin
             running <= 1'b1;
             ratio   <= RATIO;
+            chop    <= CHOP;
         end
     end
 

@@ -5,6 +5,7 @@
 module phase_gates (
     input  wire CLK,
     input  wire RST_N,
+    input  wire CHOP,
     input  wire Q,
     input  wire QB,
     output wire PRE,
@@ -14,7 +15,11 @@ module phase_gates (
     output wire FB2S,
     output wire FB2C,
     output wire CKC,
-    output wire DOUT
+    output wire DOUT,
+    output wire CHS,
+    output wire CHC,
+    output wire CLS,
+    output wire CLC
 );
 
     wire clock_n, run, reset;
@@ -22,6 +27,8 @@ module phase_gates (
     wire q_n, qb_n, select_s, select_c, straight_n, crossed_n;
     wire dac1_idle, dac2_idle, dac_busy_early, dac_busy_delayed, dac_busy_held, dac_busy, dac_idle, precharge_idle, precharge_busy;
     wire dout_n;
+    wire chop_clock, chop_phase, chop_phase_n, chop_n;
+    wire sink_straight_n, sink_crossed_n, load_straight_n, load_crossed_n;
 
     // reset release on CLK rising
     sg13g2_inv_4     xclock_n        (.Y(clock_n),        .A(CLK));
@@ -60,5 +67,20 @@ module phase_gates (
     // comparator clock and output
     sg13g2_buf_4     xckc            (.X(CKC),            .A(CLK));
     sg13g2_dfrbp_1   xdout           (.Q(DOUT), .Q_N(dout_n), .CLK(clock_n), .D(Q), .RESET_B(run));
+
+    // chopper phase, cleared by CHOP alone
+    sg13g2_inv_1     xchop_clock     (.Y(chop_clock),     .A(CLK));
+    sg13g2_dfrbp_1   xchop_phase     (.Q(chop_phase), .Q_N(chop_phase_n), .CLK(chop_clock), .D(chop_phase_n), .RESET_B(CHOP));
+    sg13g2_inv_1     xchop_n         (.Y(chop_n),         .A(CHOP));
+
+    // chopper switch drivers
+    sg13g2_nor2_2    xsink_straight  (.Y(sink_straight_n), .A(chop_n), .B(chop_phase_n));
+    sg13g2_nand2_2   xsink_crossed   (.Y(sink_crossed_n), .A(CHOP),   .B(chop_phase));
+    sg13g2_nor2_2    xload_straight  (.Y(load_straight_n), .A(chop_n), .B(chop_phase_n));
+    sg13g2_nand2_2   xload_crossed   (.Y(load_crossed_n), .A(CHOP),   .B(chop_phase));
+    sg13g2_inv_8     xchs            (.Y(CHS),            .A(sink_straight_n));
+    sg13g2_inv_8     xchc            (.Y(CHC),            .A(sink_crossed_n));
+    sg13g2_buf_8     xcls            (.X(CLS),            .A(load_straight_n));
+    sg13g2_buf_8     xclc            (.X(CLC),            .A(load_crossed_n));
 
 endmodule

@@ -37,8 +37,8 @@ def compile_stream(folder):
     return image
 
 
-def rtl_words(bits, code, folder, image=None):
-    """Every word that the RTL strobes for a bitstream at one RATIO code.
+def rtl_words(bits, code, folder, image=None, chop=0):
+    """Every word that the RTL strobes for a bitstream at one RATIO code and CHOP level.
 
     bits[e] is DOUT at rising CLK edge e after reset release, as in
     seam.sinc3.sinc3_words, so bit 0 is dropped by the restart. The words
@@ -49,13 +49,16 @@ def rtl_words(bits, code, folder, image=None):
         raise MeasurementError("a bitstream holds only 0 and 1")
     if not 0 <= code <= HOLD:
         raise MeasurementError(f"RATIO code {code} is not three bits")
+    if chop not in (0, 1):
+        raise MeasurementError(f"CHOP level {chop} is not one bit")
     folder = Path(folder)
     image = Path(image) if image else compile_stream(folder)
 
     stream = folder / "decimator_stream.txt"
     stream.write_text("// bitstream for tb/decimator_stream_tb.sv, one edge a line\n"
                       + "".join(f"{int(bit)}\n" for bit in bits))
-    done = subprocess.run(["vvp", "-n", str(image), f"+bits={stream}", f"+edges={bits.size}", f"+ratio={code}"],
+    done = subprocess.run(["vvp", "-n", str(image), f"+bits={stream}", f"+edges={bits.size}", f"+ratio={code}",
+                           f"+chop={int(chop)}"],
                           capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "decimator_stream.log").write_text(output)

@@ -111,10 +111,14 @@ WINDOW_PRINTS = "\n".join(
 WINDOWS = [f"{run}_window_{k}_fc" for run in ("heavy", "light") for k in range(4)]
 
 
-def dac1_bench(run=simulate):
-    """Four DAC1 charges, the charges of the full-scale runs and the DC full scale, from the dac1 testbench."""
+def dac1_bench(run=simulate, chop=False):
+    """Four DAC1 charges, the charges of the full-scale runs and the DC full scale, from the dac1 testbench.
+
+    With chop the chopper runs through every transient, as it does in CHOP mode.
+    """
     printed = "  print dc_full_scale_ua y1_drift_mv"
-    body = deck("dac1.sp", {"let dc_full_scale = 0": "let dc_full_scale = 1",
+    start = "let dc_full_scale = 1" + ("\nalterparam chop = 1\nreset" if chop else "")
+    body = deck("dac1.sp", {"let dc_full_scale = 0": start,
                             printed.strip(): printed + "\n" + WINDOW_PRINTS})
     log = run("dac1_full_scale", body)
     if figure(log, "y1_drift_mv") > 20:

@@ -50,22 +50,23 @@ def fraction(word):
 # Words of a bitstream
 # ----------------------------------------------------------------------------
 
-def sinc3_words(bits, code, changes=(), resets=()):
+def sinc3_words(bits, code, changes=(), resets=(), chop=0, chop_changes=()):
     """Every word that the RTL emits for a bitstream, in order.
 
     bits[e] is DOUT at rising CLK edge e, counted from the first edge with
     RST_N high. A change (e, code) puts RATIO at its new code before edge e,
-    and a reset at e releases RST_N before edge e, the edges in reset not
-    being part of the stream.
+    a CHOP change (e, level) puts CHOP at its new level before edge e, and
+    a reset at e releases RST_N before edge e, the edges in reset not being
+    part of the stream. CHOP starts at chop.
 
     The filter restarts at edge 0, at every reset, at every edge where RATIO
-    differs from the edge before, and at every edge with code 7. A restart
-    clears the filter and drops the bit of its own edge, so the samples of a
-    segment are the bits from the next edge on. Word n (from 1) holds the
-    samples up to n R - 1, with the filter empty before the segment, and is
-    strobed at edge n R + 3 of the segment (the restart edge being 0),
-    provided that no restart and no end of the stream comes first. Words 1
-    to 3 are strobed with VALID low.
+    or CHOP differs from the edge before, and at every edge with code 7. A
+    restart clears the filter and drops the bit of its own edge, so the
+    samples of a segment are the bits from the next edge on. Word n (from 1)
+    holds the samples up to n R - 1, with the filter empty before the
+    segment, and is strobed at edge n R + 3 of the segment (the restart edge
+    being 0), provided that no restart and no end of the stream comes first.
+    Words 1 to 3 are strobed with VALID low.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or not np.all(np.isin(bits, (0, 1))):
@@ -79,12 +80,20 @@ def sinc3_words(bits, code, changes=(), resets=()):
         if not 0 <= edge < edges or not 0 <= new <= HOLD:
             raise MeasurementError(f"RATIO change to {new} at edge {edge} is outside the stream")
         codes[edge:] = new
+    if chop not in (0, 1):
+        raise MeasurementError(f"CHOP level {chop} is not one bit")
+    levels = np.full(edges, chop, dtype=int)
+    for edge, new in sorted(chop_changes):
+        if not 0 <= edge < edges or new not in (0, 1):
+            raise MeasurementError(f"CHOP change to {new} at edge {edge} is outside the stream")
+        levels[edge:] = new
     for edge in resets:
         if not 0 < edge < edges:
             raise MeasurementError(f"reset before edge {edge} is outside the stream")
 
     restarts = {0} | set(resets)
     restarts |= {edge for edge in range(1, edges) if codes[edge] != codes[edge - 1]}
+    restarts |= {edge for edge in range(1, edges) if levels[edge] != levels[edge - 1]}
     restarts |= {edge for edge in range(edges) if codes[edge] == HOLD}
     restarts = sorted(restarts) + [edges]
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// decimator_reset_tb.sv    decimator outputs known and VALID held after reset
+// decimator_reset_tb.sv    decimator outputs known, VALID held after restarts
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -13,16 +13,17 @@ module decimator_reset_tb;
     localparam int  PHASES   = 8;
     localparam int  PRINTED  = 20;
 
-    // RST_N, DOUT and RATIO start unknown, as at power-up
+    // RST_N, DOUT, RATIO and CHOP start unknown, as at power-up
     logic                CLK   = 1'b0;
     logic                RST_N = 1'bx;
     logic                DOUT  = 1'bx;
     logic         [2:0]  RATIO = 3'bx;
+    logic                CHOP  = 1'bx;
     wire  signed  [37:0] DATA;
     wire                 VALID;
     wire                 OVER;
 
-    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .DATA, .VALID, .OVER);
+    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .CHOP, .DATA, .VALID, .OVER);
 
     int checks   = 0;
     int failures = 0;
@@ -32,8 +33,8 @@ module decimator_reset_tb;
         if (!pass) begin
             failures++;
             if (failures <= PRINTED)
-                $display("FAIL %0.3f ns: %s (RST_N %b DOUT %b RATIO %b VALID %b OVER %b DATA %h)",
-                         $realtime, what, RST_N, DOUT, RATIO, VALID, OVER, DATA);
+                $display("FAIL %0.3f ns: %s (RST_N %b DOUT %b RATIO %b CHOP %b VALID %b OVER %b DATA %h)",
+                         $realtime, what, RST_N, DOUT, RATIO, CHOP, VALID, OVER, DATA);
         end
     endtask
 
@@ -60,7 +61,7 @@ module decimator_reset_tb;
         check(!$isunknown(outputs), "unknown output after reset");
     endtask
 
-    always @(CLK, RST_N, DOUT, RATIO) begin
+    always @(CLK, RST_N, DOUT, RATIO, CHOP) begin
         #(SETTLE);
         if (asserted) begin
             check_known();
@@ -78,33 +79,18 @@ module decimator_reset_tb;
 
     int seed = 11;
 
-    // DOUT stays unknown through reset and the release edge, whose bit the
-    // filter drops, and is random from the edge after it. The run ends on
-    // the second valid word, so that the next reset falls while VALID is high.
-    task automatic reset_at(input real phase, input real release_phase, input logic [2:0] code);
-        int ratio, first, strobes;
-        ratio   = 64 << code;
+    // VALID edge by edge from the restart edge, edge 0, to the second valid
+    // word, with DOUT random from the edge after the restart
+    task automatic expect_valid(input int ratio, input string after);
+        int first, strobes;
         first   = (SETTLING + 1) * ratio + LATENCY;
         strobes = 0;
-
-        @(negedge CLK);
-        #(phase);
-        RST_N = 1'b0;
-        #(SETTLE);
-        asserted = 1'b1;
-        DOUT     = 1'bx;
-        RATIO    = code;
-        repeat (2) @(negedge CLK);
-        #(release_phase);
-        RST_N = 1'b1;
-
-        // edge 0 is the first rising edge with RST_N high
         for (int edge_index = 0; edge_index <= first + ratio; edge_index++) begin
             @(posedge CLK);
             #(SETTLE);
             strobes += VALID === 1'b1;
             check(VALID === (edge_index == first || edge_index == first + ratio),
-                  $sformatf("VALID %b at edge %0d after release, R = %0d", VALID, edge_index, ratio));
+                  $sformatf("VALID %b at edge %0d after %s, R = %0d", VALID, edge_index, after, ratio));
             if (edge_index < first + ratio) begin
                 @(negedge CLK);
                 #(1.0) DOUT = $random(seed);
@@ -113,9 +99,40 @@ module decimator_reset_tb;
         check(strobes == 2, $sformatf("%0d valid words in the two words after the first", strobes));
     endtask
 
+    // DOUT stays unknown through reset and the release edge, whose bit the
+    // filter drops. CHOP is toggled on the edge after the second valid word
+    // and must restart the filter as the release did. The run ends on the
+    // second valid word after that, so that the next reset falls while VALID
+    // is high.
+    task automatic reset_at(input real phase, input real release_phase, input logic [2:0] code,
+                            input logic level);
+        int ratio;
+        ratio = 64 << code;
+
+        @(negedge CLK);
+        #(phase);
+        RST_N = 1'b0;
+        #(SETTLE);
+        asserted = 1'b1;
+        DOUT     = 1'bx;
+        RATIO    = code;
+        CHOP     = level;
+        repeat (2) @(negedge CLK);
+        #(release_phase);
+        RST_N = 1'b1;
+
+        // edge 0 is the first rising edge with RST_N high
+        expect_valid(ratio, "release");
+
+        @(negedge CLK);
+        #(1.0) DOUT = $random(seed);
+        CHOP = !level;
+        expect_valid(ratio, "a CHOP change");
+    endtask
+
     initial begin
         for (int k = 0; k < PHASES; k++)
-            reset_at(k * PERIOD / PHASES + 0.2, (PHASES - 1 - k) * PERIOD / PHASES + 0.1, 3'(k % 7));
+            reset_at(k * PERIOD / PHASES + 0.2, (PHASES - 1 - k) * PERIOD / PHASES + 0.1, 3'(k % 7), 1'(k / 2));
 
         clock_on = 1'b0;
         $display("checks = %0d", checks);

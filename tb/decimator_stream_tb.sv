@@ -14,15 +14,16 @@ module decimator_stream_tb;
     logic                RST_N = 1'b0;
     logic                DOUT  = 1'b0;
     logic         [2:0]  RATIO = 3'd0;
+    logic                CHOP  = 1'b0;
     wire  signed  [37:0] DATA;
     wire                 VALID;
     wire                 OVER;
 
-    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .DATA, .VALID, .OVER);
+    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .CHOP, .DATA, .VALID, .OVER);
 
     logic  stream [0:LENGTH-1];
     string path;
-    int    edges, code, words;
+    int    edges, code, level, words;
 
     bit clock_on = 1'b1;
 
@@ -42,12 +43,14 @@ module decimator_stream_tb;
     initial begin
         words = 0;
         if (!$value$plusargs("bits=%s", path) || !$value$plusargs("edges=%d", edges) ||
-            !$value$plusargs("ratio=%d", code) || edges < 0 || edges > LENGTH) begin
-            $display("FAIL plusargs bits, edges (0 to %0d) and ratio are needed", LENGTH);
+            !$value$plusargs("ratio=%d", code) || !$value$plusargs("chop=%d", level) ||
+            edges < 0 || edges > LENGTH || (level != 0 && level != 1)) begin
+            $display("FAIL plusargs bits, edges (0 to %0d), ratio and chop (0 or 1) are needed", LENGTH);
         end else begin
             if (edges > 0)
                 $readmemb(path, stream, 0, edges - 1);
             RATIO = 3'(code);
+            CHOP  = level[0];
             repeat (2) @(negedge CLK);
             #(2.0 * DRIVE) RST_N = 1'b1;
 

@@ -16,11 +16,12 @@ module decimator_tb;
     logic                RST_N = 1'b0;
     logic                DOUT  = 1'b0;
     logic         [2:0]  RATIO = 3'd0;
+    logic                CHOP  = 1'b0;
     wire  signed  [37:0] DATA;
     wire                 VALID;
     wire                 OVER;
 
-    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .DATA, .VALID, .OVER);
+    decimator dut (.CLK, .RST_N, .DOUT, .RATIO, .CHOP, .DATA, .VALID, .OVER);
 
     // ------------------------------------------------------------------------
     // Tally
@@ -36,8 +37,8 @@ module decimator_tb;
         if (!pass) begin
             failures++;
             if (failures <= PRINTED)
-                $display("FAIL %s edge %0d: %s (RST_N %b RATIO %0d VALID %b OVER %b DATA %0d)",
-                         vectors, edge_index, what, RST_N, RATIO, VALID, OVER, DATA);
+                $display("FAIL %s edge %0d: %s (RST_N %b RATIO %0d CHOP %b VALID %b OVER %b DATA %0d)",
+                         vectors, edge_index, what, RST_N, RATIO, CHOP, VALID, OVER, DATA);
         end
     endtask
 
@@ -139,7 +140,9 @@ module decimator_tb;
         if (!understood)
             check(1'b0, "vector file cannot be opened");
 
+        // every file starts with CHOP low
         @(negedge CLK);
+        #(DRIVE) CHOP = 1'b0;
         hold_reset(2);
         while (understood && !$feof(file)) begin
             read_line(file, line);
@@ -162,6 +165,12 @@ module decimator_tb;
                     needed = 2;
                     fields = $sscanf(line, "%s %d", operation, count);
                     #(DRIVE) RATIO = 3'(count);
+                end else if (operation == "chop") begin
+                    needed = 2;
+                    fields = $sscanf(line, "%s %d", operation, count);
+                    if (count != 0 && count != 1)
+                        fields = 0;
+                    #(DRIVE) CHOP = count[0];
                 end else if (operation == "reset") begin
                     needed = 2;
                     fields = $sscanf(line, "%s %d", operation, count);

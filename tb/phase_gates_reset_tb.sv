@@ -12,9 +12,15 @@ module phase_gates_reset_tb;
     localparam int  PHASES   = 8;
     localparam int  PRINTED  = 20;
 
-    // RST_N starts unknown and the comparator unsettled, as at power-up
+    // RST_N starts unknown and the comparator unsettled, as at power-up.
+    // CHOP is strapped low at power-up, which clears the chopper phase. If
+    // CHOP were high from power-up, the phase flop would never be cleared,
+    // and since it takes its own Q_N as D, its phase would stay unknown in
+    // the kit's cell model until CHOP first falls. A real chip starts in
+    // either phase, which only changes the sign of the chop sequence.
     logic CLK   = 1'b0;
     logic RST_N = 1'bx;
+    logic CHOP  = 1'b0;
 
     logic own_drive = 1'b1;
     logic own_q     = 1'bx;
@@ -24,22 +30,24 @@ module phase_gates_reset_tb;
     wire  QB = own_drive ? own_qb : model_qb;
 
     wire PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT;
+    wire CHS, CHC, CLS, CLC;
 
     seam_model  model (.clk(CKC), .rst_n(RST_N), .q(model_q), .qb(model_qb));
-    phase_gates dut   (.CLK, .RST_N, .Q, .QB, .PRE, .PREB, .FB1S, .FB1C, .FB2S, .FB2C, .CKC, .DOUT);
+    phase_gates dut   (.CLK, .RST_N, .CHOP, .Q, .QB, .PRE, .PREB, .FB1S, .FB1C, .FB2S, .FB2C, .CKC, .DOUT,
+                       .CHS, .CHC, .CLS, .CLC);
 
     int checks   = 0;
     int failures = 0;
 
     task automatic check_known();
-        logic [7:0] outputs;
-        outputs = {PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT};
+        logic [11:0] outputs;
+        outputs = {PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT, CHS, CHC, CLS, CLC};
         checks++;
         if ($isunknown(outputs)) begin
             failures++;
             if (failures <= PRINTED)
-                $display("FAIL %0.3f ns: unknown output after reset (RST_N %b Q %b QB %b PRE PREB FB1S FB1C FB2S FB2C CKC DOUT %b)",
-                         $realtime, RST_N, Q, QB, outputs);
+                $display("FAIL %0.3f ns: unknown output after reset (RST_N %b CHOP %b Q %b QB %b PRE PREB FB1S FB1C FB2S FB2C CKC DOUT CHS CHC CLS CLC %b)",
+                         $realtime, RST_N, CHOP, Q, QB, outputs);
         end
     endtask
 
@@ -58,12 +66,12 @@ module phase_gates_reset_tb;
 
     bit asserted = 1'b0;
 
-    always @(CLK, RST_N, Q, QB) begin
+    always @(CLK, RST_N, CHOP, Q, QB) begin
         #(SETTLE);
         if (asserted) check_known();
     end
 
-    always @(PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT)
+    always @(PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT, CHS, CHC, CLS, CLC)
         if (asserted) check_known();
 
     // ------------------------------------------------------------------------
@@ -88,9 +96,16 @@ module phase_gates_reset_tb;
         repeat (PERIODS / PHASES) @(negedge CLK);
     endtask
 
+    // The chopper runs through the middle resets, started and stopped while
+    // CLK is high, away from the falling edge that it toggles on.
     initial begin
-        for (int k = 0; k < PHASES; k++)
+        for (int k = 0; k < PHASES; k++) begin
+            if (k == 2 || k == PHASES - 2) begin
+                @(posedge CLK);
+                #(PERIOD / 4) CHOP = !CHOP;
+            end
             reset_at(k * PERIOD / PHASES + 0.2, (PHASES - 1 - k) * PERIOD / PHASES + 0.1);
+        end
 
         clock_on = 1'b0;
         $display("checks = %0d", checks);

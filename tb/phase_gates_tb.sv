@@ -16,6 +16,7 @@ module phase_gates_tb;
 
     logic CLK   = 1'b0;
     logic RST_N = 1'b0;
+    logic CHOP  = 1'b0;
 
     // Q and QB come from the model, or from the bench for cases it never gives
     logic own_drive = 1'b0;
@@ -26,9 +27,11 @@ module phase_gates_tb;
     wire  QB = own_drive ? own_qb : model_qb;
 
     wire PRE, PREB, FB1S, FB1C, FB2S, FB2C, CKC, DOUT;
+    wire CHS, CHC, CLS, CLC;
 
     seam_model  model (.clk(CKC), .rst_n(RST_N), .q(model_q), .qb(model_qb));
-    phase_gates dut   (.CLK, .RST_N, .Q, .QB, .PRE, .PREB, .FB1S, .FB1C, .FB2S, .FB2C, .CKC, .DOUT);
+    phase_gates dut   (.CLK, .RST_N, .CHOP, .Q, .QB, .PRE, .PREB, .FB1S, .FB1C, .FB2S, .FB2C, .CKC, .DOUT,
+                       .CHS, .CHC, .CLS, .CLC);
 
     // ------------------------------------------------------------------------
     // Tally
@@ -42,8 +45,8 @@ module phase_gates_tb;
         if (!pass) begin
             failures++;
             if (failures <= PRINTED)
-                $display("FAIL %0.3f ns: %s (CLK %b RST_N %b Q %b QB %b PRE %b PREB %b FB1S %b FB1C %b FB2S %b FB2C %b DOUT %b)",
-                         $realtime, what, CLK, RST_N, Q, QB, PRE, PREB, FB1S, FB1C, FB2S, FB2C, DOUT);
+                $display("FAIL %0.3f ns: %s (CLK %b RST_N %b Q %b QB %b PRE %b PREB %b FB1S %b FB1C %b FB2S %b FB2C %b DOUT %b CHOP %b CHS %b CHC %b CLS %b CLC %b)",
+                         $realtime, what, CLK, RST_N, Q, QB, PRE, PREB, FB1S, FB1C, FB2S, FB2C, DOUT, CHOP, CHS, CHC, CLS, CLC);
         end
     endtask
 
@@ -195,6 +198,106 @@ module phase_gates_tb;
     end
 
     // ------------------------------------------------------------------------
+    // Chopper
+    // ------------------------------------------------------------------------
+
+    // The chopper phase toggles at every falling CLK edge while CHOP is high,
+    // is cleared by CHOP low and never by RST_N, and starts crossed at the
+    // first falling edge after CHOP rises. The gates may move only within
+    // CHOP_TOGGLE of a falling CLK edge or CHOP_SETTLE of a CHOP change,
+    // each the longest sum of cell delays from that input to a gate.
+    localparam real CHOP_TOGGLE = `CHOP_TOGGLE;
+    localparam real CHOP_SETTLE = `CHOP_SETTLE;
+    localparam real TIME_STEP   = 0.001;
+
+    logic chop_crossed   = 1'b0;
+    real  clock_fell_at  = -100.0;
+    real  chop_moved_at  = 0.0;
+    bit   chop_held_high = 1'b0;
+    int   chop_edges [4];
+    int   chop_toggles   = 0;
+    int   reset_toggles  = 0;
+    int   chop_restarts  = 0;
+    int   low_periods    = 0;
+
+    function automatic bit chop_settled();
+        return $realtime - clock_fell_at > CHOP_TOGGLE + TIME_STEP &&
+               $realtime - chop_moved_at > CHOP_SETTLE + TIME_STEP;
+    endfunction
+
+    // CHS and CHC drive NMOS switches (on high), CLS and CLC PMOS (on low)
+    task automatic check_chopper();
+        if (armed) begin
+            check((CHS === 1'b1 && CHC === 1'b0) || (CHS === 1'b0 && CHC === 1'b1), "sink gates complementary");
+            check((CLS === 1'b1 && CLC === 1'b0) || (CLS === 1'b0 && CLC === 1'b1), "load gates complementary");
+            check(CLS === CHC && CLC === CHS, "load gates in step with the sink gates");
+            check(CHC === chop_crossed, "chopper phase follows the falling CLK edges since CHOP rose");
+            if (CHOP === 1'b0)
+                check(CHS === 1'b1 && CHC === 1'b0 && CLS === 1'b0 && CLC === 1'b1, "choppers straight while CHOP is low");
+        end
+    endtask
+
+    task automatic chopper_edge(input int gate);
+        chop_edges[gate]++;
+        if (armed && $realtime - chop_moved_at > CHOP_SETTLE + TIME_STEP) begin
+            check(CHOP === 1'b1, "chopper gates still while CHOP is low");
+            check($realtime - clock_fell_at <= CHOP_TOGGLE + TIME_STEP, "chopper gates move only just after CLK falls");
+        end
+    endtask
+
+    always @(CHS) chopper_edge(0);
+    always @(CHC) chopper_edge(1);
+    always @(CLS) chopper_edge(2);
+    always @(CLC) chopper_edge(3);
+
+    always @(CHS, CHC, CLS, CLC) if (chop_settled()) check_chopper();
+
+    // Each falling edge closes a period, whose gates each moved exactly
+    // once if CHOP stayed high through it, and opens the next.
+    always @(negedge CLK) begin
+        if (armed && chop_held_high)
+            foreach (chop_edges[gate])
+                check(chop_edges[gate] == 1, "chopper gate toggles exactly once a period");
+        if (armed && CHOP === 1'b0 && !chop_held_high && $realtime - chop_moved_at > PERIOD)
+            low_periods++;
+        foreach (chop_edges[gate]) chop_edges[gate] = 0;
+        chop_held_high = CHOP === 1'b1;
+        clock_fell_at  = $realtime;
+        if (CHOP === 1'b1) begin
+            chop_crossed = !chop_crossed;
+            chop_toggles++;
+            if (RST_N === 1'b0) reset_toggles++;
+        end
+        #(CHOP_TOGGLE + 2 * TIME_STEP);
+        if (chop_settled()) check_chopper();
+    end
+
+    always @(CHOP) begin
+        chop_moved_at  = $realtime;
+        chop_held_high = 1'b0;
+        if (CHOP === 1'b0) chop_crossed = 1'b0;
+        else               chop_restarts++;
+        #(CHOP_SETTLE + 2 * TIME_STEP);
+        if (chop_settled()) check_chopper();
+    end
+
+    // CHOP is static in use, but the bench moves it between 1 and 40 periods
+    // apart, at least CHOP_GUARD from any falling CLK edge, so that the
+    // reference above cannot race the flop. Its own seed leaves the other
+    // stimulus as it was.
+    localparam real CHOP_GUARD = 1.0;
+    int chop_seed = 11;
+
+    initial begin
+        @(posedge RST_N);
+        forever begin
+            repeat (1 + $unsigned($random(chop_seed)) % 40) @(negedge CLK);
+            #(CHOP_GUARD + 0.001 * ($unsigned($random(chop_seed)) % int'((PERIOD - 2 * CHOP_GUARD) * 1000)));
+            CHOP = !CHOP;
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
 
@@ -324,7 +427,12 @@ module phase_gates_tb;
             held_decisions = 1'b1;
         end
 
+        check(chop_toggles >= 200 && chop_restarts >= 10 && reset_toggles >= 10 && low_periods >= 100,
+              "chopper run, restarted, held low and run through reset");
+
         clock_on = 1'b0;
+        $display("chopper toggles = %0d, restarts = %0d, toggles in reset = %0d, periods held low = %0d",
+                 chop_toggles, chop_restarts, reset_toggles, low_periods);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("phase_gates_tb done");

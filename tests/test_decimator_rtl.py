@@ -39,6 +39,18 @@ def test_rtl_words_equal_the_golden_model(folder, image, bits, code, length):
     assert all(abs(word.data / 2**36 - 0.3) < 0.01 for word in valid_words(words))
 
 
+@pytest.mark.parametrize("code", [0, 1])
+def test_chop_level_leaves_the_words_alone(folder, image, bits, code):
+    words = decimator_rtl.rtl_words(bits, code, folder, image, chop=1)
+    assert words == sinc3_words(bits, code, chop=1) == sinc3_words(bits, code)
+    assert len(valid_words(words)) > 0
+
+
+def test_unreadable_chop_fails(folder, image, bits):
+    with pytest.raises(MeasurementError, match="CHOP"):
+        decimator_rtl.rtl_words(bits, 0, folder, image, chop=2)
+
+
 def test_hold_code_gives_no_word(folder, image, bits):
     assert decimator_rtl.rtl_words(bits[:600], 7, folder, image) == []
 

@@ -38,9 +38,26 @@ def kit_pins():
     return pins
 
 
+def spice_lines(text):
+    """Words of each SPICE line, with continuation lines joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            first = words[0][1:]
+            lines[-1] += ([first] if first else []) + words[1:]
+        else:
+            lines.append(words)
+    return lines
+
+
 def spice_cells(text, pins):
     """Instance name to (cell, {pin: net}) for the subcircuit phase_gates."""
-    lines = [line.split(";")[0].split() for line in text.splitlines()]
+    lines = spice_lines(text)
     start = next((k for k, words in enumerate(lines) if words[:2] == [".subckt", "phase_gates"]), None)
     if start is None:
         raise NetlistError("no subcircuit phase_gates")
@@ -115,7 +132,16 @@ def test_every_kit_cell_instance_is_read():
     _, spice = spice_cells(SPICE.read_text(), kit_pins())
     _, rtl = rtl_cells(RTL.read_text())
     instances = [line for line in SPICE.read_text().splitlines() if line.lower().startswith("x")]
-    assert len(spice) == len(instances) == len(rtl) == 28
+    assert len(spice) == len(instances) == len(rtl) == 39
+
+
+def test_the_port_list_is_read_across_continuation_lines():
+    text = SPICE.read_text()
+    ports, _ = spice_cells(text, kit_pins())
+    assert ports[-4:] == ["CHS", "CHC", "CLS", "CLC"]
+    cut = text.replace("\n+ CHS CHC CLS CLC", "")
+    assert cut != text
+    assert any(found.startswith("ports:") for found in differences(cut, RTL.read_text()))
 
 
 @pytest.mark.parametrize("case, difference", [

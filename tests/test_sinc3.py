@@ -99,7 +99,7 @@ def test_over_threshold_is_exact():
 
 
 # ----------------------------------------------------------------------------
-# VALID after a start, a ratio change, a reset and the hold code
+# VALID after a start, a ratio or CHOP change, a reset and the hold code
 # ----------------------------------------------------------------------------
 
 def strobes(words):
@@ -129,6 +129,46 @@ def test_change_to_the_same_code_is_no_restart():
     assert sinc3_words(np.ones(600), 1, changes=[(300, 1)]) == sinc3_words(np.ones(600), 1)
 
 
+def test_three_words_held_after_chop_change():
+    change = 5 * 64 + 10
+    words = sinc3_words(np.ones(change + 5 * 64 + 4), 0, chop_changes=[(change, 1)])
+    assert strobes(words) == [(67, False), (131, False), (195, False), (259, True), (323, True)] + [
+        (change + n * 64 + 3, n > 3) for n in range(1, 6)]
+
+
+@pytest.mark.parametrize("edge", [1, 200, 4 * 128 + 3, 2000])
+@pytest.mark.parametrize("chop", [0, 1])
+def test_chop_change_restarts_as_a_reset_does(edge, chop):
+    bits = np.random.default_rng(5).integers(0, 2, 3000)
+    words = sinc3_words(bits, 1, chop=chop, chop_changes=[(edge, 1 - chop)])
+    assert words == sinc3_words(bits, 1, resets=[edge])
+    assert words != sinc3_words(bits, 1)
+
+
+def test_chop_level_alone_changes_no_word():
+    bits = np.random.default_rng(6).integers(0, 2, 2000)
+    assert sinc3_words(bits, 0, chop=1) == sinc3_words(bits, 0)
+    assert sinc3_words(bits, 0, chop_changes=[(700, 0), (900, 0)]) == sinc3_words(bits, 0)
+
+
+def test_chop_toggled_on_consecutive_edges_restarts_twice():
+    words = sinc3_words(np.zeros(1000), 0, chop_changes=[(300, 1), (301, 0)])
+    assert strobes(words)[4:] == [(301 + n * 64 + 3, n > 3) for n in range(1, 11)]
+
+
+def test_chop_change_with_ratio_change_or_reset_is_one_restart():
+    bits = np.random.default_rng(7).integers(0, 2, 2500)
+    assert (sinc3_words(bits, 0, changes=[(400, 1)], chop_changes=[(400, 1)])
+            == sinc3_words(bits, 0, changes=[(400, 1)]))
+    assert sinc3_words(bits, 0, resets=[400], chop_changes=[(400, 1)]) == sinc3_words(bits, 0, resets=[400])
+
+
+def test_chop_change_in_hold_gives_no_word():
+    words = sinc3_words(np.ones(2000), 7, changes=[(900, 0)], chop_changes=[(500, 1)])
+    assert sinc3_words(np.ones(2000), 7, changes=[(900, 0)]) == words
+    assert [word.edge for word in words][:1] == [900 + 64 + 3]
+
+
 def test_three_words_held_after_reset():
     words = sinc3_words(np.zeros(900), 0, resets=[400])
     assert strobes(words)[6:] == [(400 + n * 64 + 3, n > 3) for n in range(1, 8)]
@@ -155,6 +195,12 @@ def test_hold_code_gives_no_valid_word(changes):
 def test_unreadable_input_fails(bits, code, changes, resets):
     with pytest.raises(MeasurementError):
         sinc3_words(bits, code, changes, resets)
+
+
+@pytest.mark.parametrize("chop, chop_changes", [(2, []), (0, [(3, 1)]), (0, [(-1, 1)]), (0, [(1, 2)])])
+def test_unreadable_chop_fails(chop, chop_changes):
+    with pytest.raises(MeasurementError):
+        sinc3_words([0, 1, 1], 0, chop=chop, chop_changes=chop_changes)
 
 
 # ----------------------------------------------------------------------------

@@ -28,18 +28,18 @@ set_input_delay -clock clk -max [expr {$half_period + $dout_clock_to_output}] [g
 set_input_delay -clock clk -min $half_period [get_ports DOUT]
 set_driving_cell -lib_cell sg13g2_dfrbp_1 -from_pin CLK -pin Q [get_ports DOUT]
 
-# RATIO comes from a register of the digital side on the rising CLK edge
-# and is compared with its value at the edge before, so it is timed. It is
-# given half the period, the same split as the outputs.
-set_input_delay -clock clk -max $half_period [get_ports RATIO*]
-set_input_delay -clock clk -min 0 [get_ports RATIO*]
-set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {CLK RST_N RATIO*}]
+# RATIO and CHOP come from registers of the digital side on the rising CLK
+# edge and are compared with their values at the edge before, so they are
+# timed. They are given half the period, the same split as the outputs.
+set_input_delay -clock clk -max $half_period [get_ports {RATIO* CHOP}]
+set_input_delay -clock clk -min 0 [get_ports {RATIO* CHOP}]
+set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {CLK RST_N RATIO* CHOP}]
 
 # RST_N is asynchronous and released without a synchroniser. Every
-# register except running and ratio loads its reset value again on the
-# first edge after release, because running holds restart, so a register
-# that leaves reset an edge late ends in the same state. A late running or
-# ratio only restarts the filter once more.
+# register except running, ratio and chop loads its reset value again on
+# the first edge after release, because running holds restart, so a
+# register that leaves reset an edge late ends in the same state. A late
+# running, ratio or chop only restarts the filter once more.
 set_false_path -from [get_ports RST_N]
 
 # ----------------------------------------------------------------------------

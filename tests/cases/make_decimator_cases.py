@@ -85,21 +85,30 @@ def stream_lines(bits):
 
 
 def write_case(folder, name, about, operations):
-    """Write one vector file from ("ratio", code), ("bits", array) and ("reset", periods) steps.
+    """Write one vector file from ("ratio", code), ("chop", level), ("bits", array) and ("reset", periods) steps.
 
-    The golden model sees the same steps: a ratio step becomes a change at
-    the next edge, and a reset a reset before it.
+    The golden model sees the same steps: a ratio or chop step becomes a
+    change at the next edge, and a reset a reset before it. CHOP is low at
+    the start of every file.
     """
     if operations[0][0] != "ratio":
         raise SystemExit(f"{name}: the first step must set RATIO")
-    code = operations[0][1]
-    streams, changes, resets, lines = [], [], [], []
+    code, chop = operations[0][1], 0
+    streams, changes, chop_changes, resets, lines = [], [], [], [], []
     edges = 0
     for kind, value in operations:
         if kind == "ratio":
             if edges:
                 changes.append((edges, value))
+            else:
+                code = value
             lines.append(f"ratio {value}")
+        elif kind == "chop":
+            if edges:
+                chop_changes.append((edges, value))
+            else:
+                chop = value
+            lines.append(f"chop {value}")
         elif kind == "reset":
             resets.append(edges)
             lines.append(f"reset {value}")
@@ -108,7 +117,7 @@ def write_case(folder, name, about, operations):
             edges += len(value)
             lines += stream_lines(value)
 
-    words = sinc3.sinc3_words(np.concatenate(streams), code, changes, resets)
+    words = sinc3.sinc3_words(np.concatenate(streams), code, changes, resets, chop, chop_changes)
     head = [HEADER, f"// {about}", f"edges {edges}", f"words {len(words)}"]
     head += [f"word {word.edge} {int(word.valid)} {int(word.over)} {word.data}" for word in words]
     (folder / name).write_text("\n".join(head + lines) + "\n")
@@ -122,6 +131,18 @@ def ratio_sweep(bits):
         operations += [("ratio", code), ("bits", bits[start:start + segment_edges(code)])]
         start += segment_edges(code)
     return operations
+
+
+def cut(bits, operations):
+    """Steps with each ("bits", count) replaced by the next count bits of a stream."""
+    steps, start = [], 0
+    for kind, value in operations:
+        if kind == "bits":
+            if start + value > len(bits):
+                raise SystemExit(f"a stream of {len(bits)} bits is too short for the steps")
+            value, start = bits[start:start + value], start + value
+        steps.append((kind, value))
+    return steps
 
 
 def threshold_bits(target):
@@ -195,6 +216,22 @@ def write_cases(streams, folder=HERE):
         ("ratio", 0), ("bits", tone[first + strobe + 323:first + strobe + 1000]),
         ("ratio", 3), ("bits", tone[first + strobe + 1000:6000]),
     ]))
+
+    # CHOP changes mid-word, on a strobe edge, on consecutive edges, to its
+    # own level, with RATIO, in code 7 and next to resets
+    about = "CHOP changes mid-word, on a strobe edge, on consecutive edges, with RATIO, in code 7 and over resets"
+    cases.append(write_case(folder, "decimator_chop_change.txt", about, cut(streams.tone(5000), [
+        ("ratio", 0), ("bits", 5 * 64 + 17),
+        ("chop", 1), ("bits", 5 * 64 + sinc3.LATENCY),
+        ("chop", 0), ("bits", 1),
+        ("chop", 1), ("bits", 400),
+        ("chop", 1), ("bits", 300),
+        ("ratio", 1), ("chop", 0), ("bits", 6 * 128 + 10),
+        ("ratio", 7), ("bits", 50), ("chop", 1), ("bits", 50),
+        ("ratio", 1), ("bits", 4 * 128 + 40),
+        ("reset", 2), ("chop", 0), ("bits", 5 * 128 + 20),
+        ("chop", 1), ("reset", 1), ("bits", 6 * 128 + sinc3.LATENCY + 1),
+    ])))
 
     # resets mid-word, after a valid word and with RATIO changed in reset
     bits = streams.dc(-0.5, 5000)
