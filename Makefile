@@ -127,13 +127,14 @@ spectrum: setup $(MERGED)
 datasheet: setup
 	$(PYTHON) tools/datasheet_plots.py --model build/model/spectrum --signoff build/signoff/seam --out doc
 
-# CHOP mode at every corner: the offset testbench with 30 samples and the
-# conversion, into doc/chop.md
+# CHOP mode at every corner: the offset testbench with 30 samples, the
+# parked chopper with 8 and the conversion, into doc/chop.md
 CHOP_CORNERS := tt,ss_cold,ss_hot,ff_hot
 .PHONY: chop drift drift-chop
 chop: setup $(MERGED)
 	rm -rf build/chop
 	-$(SIGNOFF) sim $(CONFIG) offset_chop --corner $(CHOP_CORNERS) --samples 30 --out build/chop/offset
+	-$(SIGNOFF) sim $(CONFIG) offset_parked --corner $(CHOP_CORNERS) --samples 8 --out build/chop/parked
 	-$(SIGNOFF) sim $(CONFIG) conversion_chop --corner $(CHOP_CORNERS) --out build/chop/conversion
 	$(PYTHON) tools/chop_record.py build/chop doc/chop.md
 

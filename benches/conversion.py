@@ -26,21 +26,19 @@ RESET       = 2
 # the phase gates release the DACs
 RELEASE     = 1.25
 SETTLE      = 24
-BITS        = 4 * DECIMATION + 1
+BITS        = 5 * DECIMATION + 1
 INPUTS      = (-0.5, 0.0, 0.5)
 # RATIO code of the decimator run on each bitstream, R = 64
 READING_CODE = 0
 
-# This run is 284 clock periods of the whole circuit, so it trades the
+# This run is 350 clock periods of the whole circuit, so it trades the
 # short benches' reltol of 1e-4 for 1e-3 and a looser truncation error.
 OPTIONS = ".option reltol=1e-3 trtol=20 method=gear"
 
 TOP = "xdut.xseam"
 
-# CHOP port level, 1 with --chop. The CHOP rows run at two corners, so
-# their record holds two sinc2 words at R = 64, without decimator words.
+# CHOP port level, 1 with --chop
 CHOP = 0
-CHOP_BITS = 2 * DECIMATION + 1
 
 # Integrator 1 devices probed by name. The core's devices are renumbered when
 # the extracted core stands in, so their V_ds comes from node voltages and
@@ -152,7 +150,7 @@ wrdata input{index}.txt {columns}
     first = RESET + SETTLE
     bits = seam.output_bits(time, wave["dout"], PERIOD, first, BITS, vdd)
     decoded = seam.dc_decode(bits, DECIMATION)
-    words, mismatches = reading(index, time, wave["dout"], vdd) if not CHOP else ([], 0)
+    words, mismatches = reading(index, time, wave["dout"], vdd)
     errors = seam.polarity_errors(time, bits, wave["fb1s"], wave["fb1c"], PERIOD, first, vdd)
 
     settled = time >= first * PERIOD
@@ -187,8 +185,8 @@ def reading(index, time, dout, vdd):
     """
     stream = seam.output_bits(time, dout, PERIOD, 1, RESET - 1 + SETTLE + BITS, vdd)
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"decimator{index}"
-    rtl = decimator_rtl.rtl_words(stream, READING_CODE, folder)
-    golden = seam.sinc3_words(stream, READING_CODE)
+    rtl = decimator_rtl.rtl_words(stream, READING_CODE, folder, chop=CHOP)
+    golden = seam.sinc3_words(stream, READING_CODE, chop=CHOP)
     mismatches = sum(a != b for a, b in zip(rtl, golden)) + abs(len(rtl) - len(golden))
     valid = [word for word in rtl if word.valid]
     if not valid:
@@ -205,11 +203,11 @@ def kind(device):
 # ----------------------------------------------------------------------------
 
 def main():
-    global CHOP, BITS
+    global CHOP
     parser = argparse.ArgumentParser(description="DC conversion of the whole modulator on transistors")
     parser.add_argument("--chop", action="store_true", help="CHOP high, the chopped first integrator")
     if parser.parse_args().chop:
-        CHOP, BITS = 1, CHOP_BITS
+        CHOP = 1
 
     scale, found = full_scale()
     if not 5e-6 < scale < 20e-6:
@@ -232,8 +230,7 @@ def main():
             index = runs[run]
             results[index] = run.result()
             print(f"decoded_{labels[INPUTS[index]]} = {results[index]['decoded']:.5f}", flush=True)
-            if not CHOP:
-                print(f"reading_{labels[INPUTS[index]]} = {seam.fraction(results[index]['words'][-1]):.6f}", flush=True)
+            print(f"reading_{labels[INPUTS[index]]} = {seam.fraction(results[index]['words'][-1]):.6f}", flush=True)
         for run in parameter_runs:
             found.update(run.result())
         if straight:
@@ -271,9 +268,8 @@ def main():
     gaps = np.concatenate([result["gaps"] for result in results])
     print(f"t_no_min_ns = {np.min(gaps) * 1e9:.4f}")
     print(f"t_no_max_ns = {np.max(gaps) * 1e9:.4f}")
-    if not CHOP:
-        print(f"decimator_words = {sum(len(result['words']) for result in results)}")
-        print(f"decimator_mismatches = {sum(result['mismatches'] for result in results)}")
+    print(f"decimator_words = {sum(len(result['words']) for result in results)}")
+    print(f"decimator_mismatches = {sum(result['mismatches'] for result in results)}")
     print(f"model_error_pct = {model_error * 100:.4f}")
     print(f"model_worst_input_fs = {INPUTS[model_worst]:.2f}")
 

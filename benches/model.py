@@ -42,6 +42,7 @@ def main():
     print(f"centroid_t = {values['centroid']:.4f}")
     print(f"interstage_gain = {values['gm1'] * values['period'] / values['c1']:.4f}")
     print(f"noise_charge_fc = {values['noise'] * 1e15:.5f}")
+    print(f"noise_chopped_share = {values['noise_chopped_share']:.4f}")
     print(f"model_full_scale_ua = {model.full_scale(values) * 1e6:.4f}")
 
     # -6 dBFS tone at each jitter and seed, one noise sequence a seed
@@ -78,7 +79,7 @@ def main():
     # state extremes against the swing that each integrator holds
     y1_peaks = {"tone": max(record.y1_peak(model.SETTLE) for _, record in tones.values())}
     y2_peaks = {"tone": max(record.y2_peak(model.SETTLE) for _, record in tones.values())}
-    quiet = dict(values, noise=0.0)
+    quiet = model.quiet(values)
     for fraction in (-0.5, 0.5):
         decoded, dc_record = model.dc_run(image, quiet, fraction, f"dc_{fraction:+g}", scale=scale)
         y1_peaks[fraction] = dc_record.y1_peak(model.SETTLE)

@@ -8,8 +8,9 @@
 
 .param trim    = 0
 
-* RST_N low parks both DACs while CLK runs the chopper
-vclk    clk0  0     pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+* RST_N low parks both DACs while CLK runs the chopper. CLK starts high,
+* where the operating point converged at every sample tried.
+vclk    clk0  0     pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 xclk    clk   clk0  vdd 0 sg13g2_buf_4
 vrst    rst0  0     0
 xrst    rst_n rst0  vdd 0 sg13g2_buf_1
@@ -25,6 +26,11 @@ vcap    ctop  0     dc 0 ac 1
 xcap    ctop  0     cap_cmim w=16.15u l=16.15u
 
 .control
+
+* CHOP rises only once a transient has started, so every DC solution
+* below has the chopper straight.
+alterparam chop = 1
+reset
 let period = 31.25e-9
 let first = 2
 let count = 4
@@ -47,12 +53,12 @@ set crossing = "$&crossing"
 set dvx = "$&dvx"
 
 * The input is set to the null, because a sample's offset left in rails Y1.
-* It is rounded to 0.1 nA, because the transient's operating point failed
-* at some unrounded values.
+* It is altered, not reparsed, so that each operating point that follows
+* starts from the last solution of the sweep, because one found from
+* nothing failed at some samples.
 let rounded = floor($crossing / 1e-10 + 0.5) * 1e-10
 set trim = "$&rounded"
-alterparam trim = $trim
-reset
+alter @iin[dc] = $trim
 
 * The same small-signal run gives the DAC1 capacitance and the Y1 slope a
 * unit of input current makes, at 100 kHz, well above the pole of Y1's
@@ -77,8 +83,6 @@ set base_offset_pct = "$&base_offset_pct"
 * The input starts at the base offset's null, so Y1 starts centred. Y1 is
 * read at each CLK falling edge, just ahead of the toggle, so each reading
 * closes one whole chop state.
-alterparam chop = 1
-reset
 option trtol=1
 let stop = (count + first + 1) * period
 tran 0.1n $&stop

@@ -26,6 +26,11 @@ vcap    ctop  0     dc 0 ac 1
 xcap    ctop  0     cap_cmim w=16.15u l=16.15u
 
 .control
+
+* CHOP rises only once a transient has started, so every DC solution
+* below has the chopper straight.
+alterparam chop = 1
+reset
 let period = 31.25e-9
 
 * ----------------------------------------------------------------------------
@@ -46,12 +51,12 @@ set crossing = "$&crossing"
 set dvx = "$&dvx"
 
 * The input is set to the null, because a sample's offset left in rails Y1.
-* It is rounded to 0.1 nA, because the transient's operating point failed
-* at some unrounded values.
+* It is altered, not reparsed, so that each operating point that follows
+* starts from the last solution of the sweep, because one found from
+* nothing failed at some samples.
 let rounded = floor($crossing / 1e-10 + 0.5) * 1e-10
 set trim = "$&rounded"
-alterparam trim = $trim
-reset
+alter @iin[dc] = $trim
 
 * The same small-signal run gives the DAC1 capacitance and the Y1 slope a
 * unit of input current makes, at 100 kHz, well above the pole of Y1's
@@ -74,8 +79,6 @@ set base_offset_pct = "$&base_offset_pct"
 * ----------------------------------------------------------------------------
 
 * Y1 is read over three periods once the toggle at T/2 has settled.
-alterparam chop = 1
-reset
 option trtol=1
 let stop = 6 * period
 tran 0.1n $&stop

@@ -82,6 +82,10 @@ The ports of the subcircuit seam (circuits/seam.spice) are listed below.
    * - DOUT
      - output
      - bitstream, valid from each falling CLK edge to the next
+   * - CHOP
+     - input
+     - static mode select; low gives the base mode, high chops the first
+       integrator's sources (section 9)
 
 3 Operating conditions
 ======================
@@ -471,6 +475,10 @@ The ports are listed below.
      - input
      - decimation ratio, from the CLK domain; codes 0 to 6 give R = 64 to
        4096, and code 7 holds the filter with VALID low
+   * - CHOP
+     - input
+     - the modulator's mode, from the CLK domain; any change restarts the
+       filter
    * - DATA[37:0]
      - output
      - signed word, +-2^36 at full scale
@@ -483,7 +491,7 @@ The ports are listed below.
        smallest of the corners' largest stable DC inputs (section 5)
 
 A restart clears the whole filter on reset release, on any change of
-RATIO and while code 7 is selected. The first three words after a restart
+RATIO or CHOP and while code 7 is selected. The first three words after a restart
 have VALID low, so no word is marked valid before the filter has settled.
 A word is strobed three CLK periods after the edge that sampled its last
 bit, and the first valid word comes 4R + 3 periods after the first rising

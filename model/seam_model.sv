@@ -41,7 +41,11 @@ module seam_model #(
     real gm1         = 152.0e-6;
     real gm2         = 77.0e-6;
     real offset      = 0.0;       // comparator, as output current of integrator 2
-    real noise       = 0.0;       // RMS input charge a period
+    real noise       = 0.0;       // RMS white input charge a period, both parts
+    real noise_chopped_share = 0.0;   // of the white power, from the chopped devices
+    real flicker     = 0.0;       // S_w f_c of the unchopped part, A^2
+    real flicker_chopped = 0.0;   // S_w f_c of the chopped part, A^2
+    integer chop     = 0;         // CHOP mode
     real jitter      = 0.0;       // RMS width change over nominal width
     real y1_limit    = 1.0e9;
     real y2_limit    = 1.0e9;
@@ -58,6 +62,9 @@ module seam_model #(
     real    record     = 16384.0;
     integer noise_seed  = 1;
     integer jitter_seed = 2;
+    integer split_seed  = 1001;
+    integer rest_seed   = 2001;
+    integer chopped_seed = 3001;
     integer bits       = 0;
     string  bits_file;
 
@@ -75,6 +82,16 @@ module seam_model #(
     integer step_count = 0;
     real    leak1 = 1.0;
     real    leak2 = 1.0;
+
+    // flicker as first-order processes with poles at 1 Hz, 10 Hz, ... 100 kHz,
+    // part 0 unchopped and part 1 chopped
+    localparam integer POLES = 6;
+    integer hold     [0:POLES-1];         // periods between updates of a pole
+    real    decay    [0:POLES-1];         // over one hold
+    real    kick     [0:1][0:POLES-1];    // RMS innovation a hold, over 1e6
+    real    state    [0:1][0:POLES-1];
+    real    current  [0:1];               // sum of the states, A
+    real    sigma;
 
     // Icarus reads a plusarg into a variable only, not an array word
     task automatic read_charge(input string name, inout real charge);
@@ -121,6 +138,10 @@ module seam_model #(
         void'($value$plusargs("gm2=%f", gm2));
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("noise=%f", noise));
+        void'($value$plusargs("noise_chopped_share=%f", noise_chopped_share));
+        void'($value$plusargs("flicker=%f", flicker));
+        void'($value$plusargs("flicker_chopped=%f", flicker_chopped));
+        void'($value$plusargs("chop=%d", chop));
         void'($value$plusargs("jitter=%f", jitter));
         void'($value$plusargs("y1_limit=%f", y1_limit));
         void'($value$plusargs("y2_limit=%f", y2_limit));
@@ -131,10 +152,36 @@ module seam_model #(
         void'($value$plusargs("tone_cycles=%f", tone_cycles));
         void'($value$plusargs("record=%f", record));
         void'($value$plusargs("seed=%d", noise_seed));
-        jitter_seed = noise_seed + 1;
+        jitter_seed     = noise_seed + 1;
+        split_seed      = noise_seed + 1000;
+        rest_seed       = noise_seed + 2000;
+        chopped_seed    = noise_seed + 3000;
 
         if ($value$plusargs("bits_file=%s", bits_file))
             bits = $fopen(bits_file, "w");
+
+        // Each process starts at its stationary variance, because a slow
+        // pole started at zero would take seconds to reach it. Equal
+        // variances a decade apart sum to S_w f_c / f within 0.3 dB from
+        // 3 Hz to 30 kHz, falling to 2.5 dB low at 250 kHz, where the flicker
+        // is a few percent of the white. A pole p is updated once every hold,
+        // the largest power of two of periods within 1 / (30 p), which keeps
+        // the model fast and moves its spectrum in band by under 0.1 dB.
+        for (int k = 0; k < POLES; k++) begin
+            hold[k] = 1;
+            while (2.0 * hold[k] * period * 30.0 * (10.0 ** k) <= 1.0)
+                hold[k] = 2 * hold[k];
+            decay[k] = $exp(-2.0 * 3.141592653589793 * (10.0 ** k) * hold[k] * period);
+        end
+        for (int part = 0; part < 2; part++) begin
+            current[part] = 0.0;
+            sigma = $sqrt((part == 0 ? flicker : flicker_chopped) * $ln(10.0));
+            for (int k = 0; k < POLES; k++) begin
+                kick[part][k]  = sigma * $sqrt(1.0 - decay[k] ** 2) / 1.0e6;
+                state[part][k] = sigma * normal(part) / 1.0e6;
+                current[part] += state[part][k];
+            end
+        end
 
         // leak of each integrator over one period
         if (r1 > 0.0) leak1 = $exp(-period / (r1 * c1));
@@ -164,10 +211,54 @@ module seam_model #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Input noise
+    // ------------------------------------------------------------------------
+
+    // Icarus takes a seed in a variable only, not an array word
+    function integer normal(input integer part);
+        if (part == 0)
+            return $dist_normal(rest_seed, 0, 1000000);
+        return $dist_normal(chopped_seed, 0, 1000000);
+    endfunction
+
+    // The white draw is split into two independent parts only in CHOP mode,
+    // so the base mode keeps the single draw of the white-only model.
+    task draw_noise(input integer count, output real charge);
+        real white, split, sign, last;
+        integer k;
+        white = noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        sign  = (chop != 0 && count % 2 == 1) ? -1.0 : 1.0;
+        if (chop != 0) begin
+            split  = noise * $sqrt(noise_chopped_share * (1.0 - noise_chopped_share))
+                     * $dist_normal(split_seed, 0, 1000000) / 1.0e6;
+            charge = (1.0 - noise_chopped_share) * white - split
+                     + sign * (noise_chopped_share * white + split);
+        end else
+            charge = white;
+
+        // Each pole whose hold starts here steps first. At 32 MHz every
+        // hold is an even number of periods from an even count, so the
+        // chopped flicker sums to nothing over every hold in CHOP mode.
+        if (flicker > 0.0 || flicker_chopped > 0.0) begin
+            k = POLES - 1;
+            while (k >= 0 && count % hold[k] == 0) begin
+                last = state[0][k];
+                state[0][k] = decay[k] * last + kick[0][k] * $dist_normal(rest_seed, 0, 1000000);
+                current[0] += state[0][k] - last;
+                last = state[1][k];
+                state[1][k] = decay[k] * last + kick[1][k] * $dist_normal(chopped_seed, 0, 1000000);
+                current[1] += state[1][k] - last;
+                k = k - 1;
+            end
+        end
+        charge += (current[0] + sign * current[1]) * period;
+    endtask
+
+    // ------------------------------------------------------------------------
     // One period
     // ------------------------------------------------------------------------
 
-    real    omega, t0, input_charge, width, d1, d2;
+    real    omega, t0, input_charge, noise_charge, width, d1, d2;
     real    y1_mean, y1_pulse, y2_pulse;
 
     always @(posedge clk or negedge rst_n) begin
@@ -194,7 +285,8 @@ module seam_model #(
                 input_charge = dc_input * period;
             if (omega > 0.0)
                 input_charge += tone * ($cos(omega * t0) - $cos(omega * (t0 + period))) / omega;
-            input_charge += noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+            draw_noise(step_count, noise_charge);
+            input_charge += noise_charge;
 
             // both DACs share the feedback phase, so one width a period
             width  = 1.0 + jitter * $dist_normal(jitter_seed, 0, 1000000) / 1.0e6;

@@ -24,6 +24,8 @@ PERIOD     = 31.25e-9
 DECIMATION = 64
 BAND       = 250e3
 NOISE_LOW  = 1e3            # lower end of the loop_noise.sp noise band
+FIT_LOW    = 1.0            # lower end of the flicker fits
+SPECTRA    = "loop_noise_spectra.raw"
 RESET      = 2
 SETTLE     = 24
 DC_BITS    = 5 * DECIMATION + 1
@@ -147,9 +149,12 @@ def loop_filter_bench(run=simulate):
     for node in ("y1", "y2"):
         if not 80 < found[f"{node}_phase_deg"] < 100:
             raise MeasurementError(f"{node.upper()} is not capacitive at the probe frequency")
+    spectra = Path(os.environ["SIGNOFF_DIR"]) / SPECTRA
+    spectra.unlink(missing_ok=True)
     noise = run("loop_noise", deck("loop_noise.sp"))
     found["inband_noise_na"] = figure(noise, "inband_noise_na")
     found["rppd_noise_share_pct"] = rppd_share(noise_totals(noise)) * 100
+    found.update(noise_fits(spectra, netlist_text()))
     return found
 
 
@@ -210,6 +215,210 @@ def rppd_share(totals):
     if abs(listed / total - 1) > 0.02:
         raise MeasurementError(f"noise sources add up to {listed / total:.3f} of the total")
     return sum(value**2 for name, value in totals.items() if name.endswith(".nr1")) / total
+
+
+# ----------------------------------------------------------------------------
+# Noise spectra
+# ----------------------------------------------------------------------------
+
+# Devices that a chopper of integrator 1 moves, by the subcircuit that holds
+# them: its MOS gated by one of the listed ports and every rppd on their
+# sources. Matching by connection rather than by name also finds them in the
+# extracted core, whose devices are renumbered. Every device of the chopper
+# itself is chopped.
+CHOPPED_GATES = {"seam_core": {"vsn1", "vpl1"}, "integrator1": {"cmg1"}}
+CHOPPER       = "chopper"
+
+
+def read_raw(path):
+    """Plot name, vector names and values of an ngspice binary raw file of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: ngspice wrote no raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        if fields["Flags"].split()[0] != "real":
+            raise MeasurementError(f"{path}: {fields['Flags']} vectors, real expected")
+        start = header.index("Variables:") + 1
+        names = [header[start + k].split("\t")[2] for k in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise MeasurementError(f"{path}: raw header cannot be read") from None
+    payload = data[marker + len(b"Binary:\n"):]
+    if points < 2 or len(payload) != 8 * count * points:
+        raise MeasurementError(f"{path}: {len(payload)} bytes of values, {count} vectors of {points} points expected")
+    return fields.get("Plotname", ""), names, np.frombuffer(payload, dtype="<f8").reshape(points, count)
+
+
+def source_spectra(path):
+    """Frequency, total input-referred density and each source's, A^2/Hz, from a noise1 plot.
+
+    Each source is referred to the input through the gain that the total
+    output and input densities give at that frequency.
+    """
+    plot, names, values = read_raw(path)
+    if plot != "Noise Spectral Density Curves":
+        raise MeasurementError(f"{path}: plot {plot!r} holds no noise densities")
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, index)
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in column:
+            raise MeasurementError(f"{path}: no vector {name}")
+    frequency = values[:, column["frequency"]]
+    total = values[:, column["inoise_spectrum"]] ** 2
+    output = values[:, column["onoise_spectrum"]] ** 2
+    if not (np.all(np.isfinite(values)) and np.all(np.diff(frequency) > 0) and np.all(total > 0)):
+        raise MeasurementError(f"{path}: densities not finite and positive on a rising frequency grid")
+
+    # a generator inside a device extends the device's name
+    sources = [name for name in column if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(sources)
+    devices = [name for name in sources
+               if not any(name[:cut] in known for cut in range(len(name)) if name[cut] == "_")]
+    spectra = {name[len("onoise_"):]: values[:, column[name]] ** 2 * total / output for name in devices}
+    listed = sum(spectra.values())
+    if not np.all(np.abs(listed / total - 1) < 0.02):
+        raise MeasurementError(f"{path}: noise sources add up to {np.min(listed / total):.3f} "
+                               f"to {np.max(listed / total):.3f} of the total")
+    return frequency, total, spectra
+
+
+def netlist_text():
+    """The top level and the leaves that the bench decks include."""
+    return (ROOT / "circuits/seam.spice").read_text() + "\n" + Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
+def subcircuits(text):
+    """Device lines of every subcircuit, as lists of lower-case words, by subcircuit name."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current.append([word for word in words if "=" not in word])
+    return found
+
+
+def chopped_instances(text):
+    """(instance, device) pairs below the modulator's top level that a chopper moves."""
+    cells = subcircuits(text)
+    if "seam_open" not in cells:
+        raise MeasurementError("the netlist holds no seam_open")
+    pairs = set()
+    for words in cells["seam_open"]:
+        instance, cell = words[0], words[-1]
+        if cell not in CHOPPED_GATES and cell != CHOPPER:
+            continue
+        if cell not in cells:
+            raise MeasurementError(f"the netlist holds no {cell}")
+        if cell == CHOPPER:
+            pairs |= {(instance, device[0]) for device in cells[cell]}
+            continue
+        sources = set()
+        for device in cells[cell]:
+            if device[-1].startswith("sg13_") and len(device) == 6 and device[2] in CHOPPED_GATES[cell]:
+                pairs.add((instance, device[0]))
+                sources.add(device[3])
+        resistors = [device for device in cells[cell] if device[-1] == "rppd"
+                     and sources & set(device[1:3]) - {"vdd", "vss"}]
+        pairs |= {(instance, device[0]) for device in resistors}
+        if len(sources) < 2 or not resistors:
+            raise MeasurementError(f"{cell} has {len(sources)} sources gated by {sorted(CHOPPED_GATES[cell])} "
+                                   f"and {len(resistors)} rppd on them")
+    return pairs
+
+
+def is_chopped(source, pairs):
+    """Whether a noise source, named by its path (n.xdut.xcore.xm3.nsg13_lv_nmos), is in a chopped device."""
+    path = source.lower().split(".")
+    return any((outer, inner) in pairs for outer, inner in zip(path, path[1:]))
+
+
+def band_power(frequency, density, low, high):
+    """Integral of a density from low to high, power law between grid points."""
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz is outside the grid {frequency[0]:g} to {frequency[-1]:g}")
+    edges = np.unique(np.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
+    values = np.exp(np.interp(np.log(edges), np.log(frequency), np.log(density)))
+    total = 0.0
+    for f0, f1, s0, s1 in zip(edges, edges[1:], values, values[1:]):
+        slope = math.log(s1 / s0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += s0 * f0 * math.log(f1 / f0)
+        else:
+            total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def fit_flicker(frequency, density, low=FIT_LOW, high=BAND):
+    """White level (A^2/Hz) and corner (Hz) of S_w (1 + f_c / f), and the largest misfit (dB).
+
+    The relative misfit is weighted alike at every grid point from low to
+    high, which are evenly spaced in log f. A corner that comes out negative
+    is taken as none, and the white level fitted alone.
+    """
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 4:
+        raise MeasurementError(f"fewer than four points from {low:g} to {high:g} Hz")
+    f, s = frequency[inside], density[inside]
+    white, flicker = np.linalg.lstsq(np.column_stack([1 / s, 1 / (f * s)]), np.ones_like(f), rcond=None)[0]
+    if flicker < 0:
+        white, flicker = float(np.sum(1 / s) / np.sum(1 / s**2)), 0.0
+    if not white > 0:
+        raise MeasurementError("the fitted white level is not positive")
+    misfit = float(np.max(np.abs(10 * np.log10((white + flicker / f) / s))))
+    return float(white), float(flicker / white), misfit
+
+
+def fitted_band_power(white, corner, low=NOISE_LOW, high=BAND):
+    return white * ((high - low) + corner * math.log(high / low))
+
+
+def noise_fits(path, text):
+    """Fits of the chopped and the other noise sources, with the in-band totals, as block figures."""
+    frequency, total, spectra = source_spectra(path)
+    pairs = chopped_instances(text)
+    chopped = [name for name in spectra if is_chopped(name, pairs)]
+    if not chopped:
+        raise MeasurementError(f"{path}: no noise source lies in a chopped device")
+    parts = {"chopped": sum(spectra[name] for name in chopped),
+             "rest": sum(spectra[name] for name in spectra if name not in chopped)}
+    found = {}
+    fitted = 0.0
+    for part, density in parts.items():
+        white, corner, misfit = fit_flicker(frequency, density)
+        found[f"noise_{part}_white_pa"] = math.sqrt(white) * 1e12
+        found[f"noise_{part}_corner_hz"] = corner
+        found[f"noise_{part}_misfit_db"] = misfit
+        fitted += fitted_band_power(white, corner)
+    # The unchopped part rises towards the band's top, where integrator 1's
+    # gain falls, so its fit holds a little less than its in-band power.
+    inband = band_power(frequency, total, NOISE_LOW, BAND)
+    if abs(fitted / inband - 1) > 0.1:
+        raise MeasurementError(f"the fits hold {fitted / inband:.3f} of the in-band noise power of the spectrum")
+    found["noise_inband_na"] = math.sqrt(inband) * 1e9
+    found["noise_fit_inband_na"] = math.sqrt(fitted) * 1e9
+    found["noise_chopped_share_pct"] = band_power(frequency, parts["chopped"], NOISE_LOW, BAND) / inband * 100
+    found["noise_chopped_sources"] = len(chopped)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -325,8 +534,9 @@ def parameters(found, jitter=0.0, noise=True, rectangular=False):
         slope1 = found["dac1_signed_pct"]
         slope2 = found["dac2_signed_pct"]
         shape1, shape2 = charge_shape(slope1), charge_shape(slope2)
-        # inband noise as a white density over the band, then a charge a period
-        density = (found["inband_noise_na"] * 1e-9) ** 2 / (BAND - NOISE_LOW)
+        # white densities of the fits, then an RMS charge a period
+        chopped = (found["noise_chopped_white_pa"] * 1e-12) ** 2
+        rest = (found["noise_rest_white_pa"] * 1e-12) ** 2
         table, memory, decay, _ = fit_memory(found)
         values = {
             "dac1_pp": table[(1, 1)] * 1e-15,
@@ -350,7 +560,10 @@ def parameters(found, jitter=0.0, noise=True, rectangular=False):
             "gm1": found["int1_gm_us"] * 1e-6,
             "gm2": found["int2_gm_us"] * 1e-6,
             "offset": found["comparator_offset_na"] * 1e-9,
-            "noise": math.sqrt(density * PERIOD / 2) if noise else 0.0,
+            "noise": math.sqrt((chopped + rest) * PERIOD / 2) if noise else 0.0,
+            "noise_chopped_share": chopped / (chopped + rest),
+            "flicker": rest * found["noise_rest_corner_hz"] if noise else 0.0,
+            "flicker_chopped": chopped * found["noise_chopped_corner_hz"] if noise else 0.0,
             "jitter": jitter,
             "y1_limit": limit(found["y1_high_mv"], found["y1_low_mv"]) * 1e-3,
             "y2_limit": limit(found["y2_high_mv"], found["y2_low_mv"]) * 1e-3,
@@ -391,9 +604,15 @@ def ideal_parameters():
         "dac2_pp": 0.4 * charge, "dac2_pm": 0.4 * charge, "dac2_mp": -0.4 * charge, "dac2_mm": -0.4 * charge,
         "period": PERIOD, "shape1": 0.0, "shape2": 0.0, "slope1": 0.0, "slope2": 0.0,
         "rectangular": 0, "centroid": 0.6, "c1": c1, "c2": 6.5e-12, "r1": 0.0, "r2": 0.0,
-        "gm1": c1 / (4 * PERIOD), "gm2": 77e-6, "offset": 0.0, "noise": 0.0, "jitter": 0.0,
+        "gm1": c1 / (4 * PERIOD), "gm2": 77e-6, "offset": 0.0, "jitter": 0.0,
+        "noise": 0.0, "noise_chopped_share": 0.0, "flicker": 0.0, "flicker_chopped": 0.0,
         "y1_limit": 1e9, "y2_limit": 1e9,
     }
+
+
+def quiet(values):
+    """The same parameters with every noise term at zero."""
+    return dict(values, noise=0.0, flicker=0.0, flicker_chopped=0.0)
 
 
 def full_scale(values):
@@ -431,7 +650,7 @@ def compile_model(folder):
     return image
 
 
-def run_model(image, values, name, periods, seed=1, record=None, **inputs):
+def run_model(image, values, name, periods, seed=1, record=None, chop=False, **inputs):
     """One model run; inputs are dc_input, tone (peak, A) and tone_cycles over record periods."""
     image = Path(image)
     bits_file = image.parent / f"{name}.txt"
@@ -440,7 +659,7 @@ def run_model(image, values, name, periods, seed=1, record=None, **inputs):
     settings = dict(values, **inputs)
     arguments = [f"+{key}={value:.17g}" for key, value in settings.items()]
     arguments += [f"+seed={seed}", f"+periods={periods}", f"+reset={RESET}", f"+record={record or periods}",
-                  f"+bits_file={bits_file}"]
+                  f"+chop={int(chop)}", f"+bits_file={bits_file}"]
     done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True)
     if done.returncode != 0 or "ERROR" in done.stdout + done.stderr:
         raise MeasurementError(f"model run {name} failed: {(done.stdout + done.stderr).strip()}")
@@ -463,18 +682,20 @@ def read_record(path, periods):
     return Record(table[:, 0].astype(np.uint8), *table[:, 1:].T)
 
 
-def dc_run(image, values, fraction, name, seed=1, bits=DC_BITS, scale=None):
+def dc_run(image, values, fraction, name, seed=1, bits=DC_BITS, scale=None, chop=False):
     """Decoded mean at a DC input given as a fraction of full scale, as the transistor bench runs it."""
     scale = full_scale(values) if scale is None else scale
-    record = run_model(image, values, name, SETTLE + bits, seed=seed, dc_input=fraction * scale)
+    record = run_model(image, values, name, SETTLE + bits, seed=seed, chop=chop, dc_input=fraction * scale)
     return dc_decode(record.bits[SETTLE:], DECIMATION), record
 
 
-def tone_run(image, values, name, dbfs=TONE_DBFS, seed=1, bits=TONE_BITS, cycles=TONE_CYCLES, scale=None):
+def tone_run(image, values, name, dbfs=TONE_DBFS, seed=1, bits=TONE_BITS, cycles=TONE_CYCLES, scale=None,
+             chop=False):
     """SNDR of a coherent tone, and the record."""
     scale = full_scale(values) if scale is None else scale
     peak = 10 ** (dbfs / 20) * scale
-    record = run_model(image, values, name, SETTLE + bits, seed=seed, record=bits, tone=peak, tone_cycles=cycles)
+    record = run_model(image, values, name, SETTLE + bits, seed=seed, record=bits, chop=chop,
+                       tone=peak, tone_cycles=cycles)
     return sndr(2.0 * record.bits[SETTLE:] - 1.0, 1 / values["period"], BAND), record
 
 

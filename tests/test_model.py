@@ -19,6 +19,8 @@ FIGURES = {
     "y1_pf": 20.0, "y2_pf": 6.9, "y1_node_mohm": 11.4, "y2_node_mohm": 8.7,
     "int1_gm_us": 123.0, "int2_gm_us": 77.0, "comparator_offset_na": 5.0,
     "inband_noise_na": 2.0, "y1_high_mv": 300.0, "y1_low_mv": -280.0,
+    "noise_chopped_white_pa": 3.6, "noise_chopped_corner_hz": 7000.0,
+    "noise_rest_white_pa": 0.6, "noise_rest_corner_hz": 1400.0,
     "y2_high_mv": 500.0, "y2_low_mv": -510.0,
 }
 
@@ -165,10 +167,14 @@ def test_parameters_known_answer():
     assert values["shape1"] == pytest.approx(4.7, abs=0.01)
     assert values["shape2"] == 0.0
     assert values["slope2"] == pytest.approx(-0.002)
-    # white over the band, then RMS charge a period
-    density = (2e-9) ** 2 / (model.BAND - model.NOISE_LOW)
+    # white of both fits as RMS charge a period, flicker as S_w f_c
+    density = (3.6e-12) ** 2 + (0.6e-12) ** 2
     assert values["noise"] == pytest.approx(math.sqrt(density * model.PERIOD / 2))
-    assert model.parameters(FIGURES, noise=False)["noise"] == 0.0
+    assert values["noise_chopped_share"] == pytest.approx(3.6**2 / (3.6**2 + 0.6**2))
+    assert values["flicker_chopped"] == pytest.approx((3.6e-12) ** 2 * 7000)
+    assert values["flicker"] == pytest.approx((0.6e-12) ** 2 * 1400)
+    quiet = model.parameters(FIGURES, noise=False)
+    assert quiet["noise"] == quiet["flicker"] == quiet["flicker_chopped"] == 0.0
 
 
 @pytest.mark.parametrize("high, low, expected", [(300, -280, 280), (280, -300, 280)])

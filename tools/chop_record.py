@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-OFFSET_FIGURES = ("base_offset_pct", "offset_pct", "chopped_pct", "unchopped_pct", "dac_offset_pct")
+OFFSET_FIGURES = ("base_offset_pct", "offset_pct", "dac_offset_pct")
+PARKED_FIGURES = ("base_offset_pct", "chopped_pct", "unchopped_pct")
 CONVERSION_FIGURES = ("full_scale_ua", "full_scale_straight_ua", "full_scale_change_pct",
                       "decoded_minus_half", "decoded_zero", "decoded_plus_half",
                       "tracking_error_pct", "model_error_pct", "stack_margin_mv", "t_no_min_ns")
@@ -33,22 +34,35 @@ def read(log, names):
     return found
 
 
+def three_sigma(values):
+    values = np.array(values)
+    mean, sigma = values.mean(), values.std(ddof=1)
+    return f"{mean - 3 * sigma:+.3f} / {mean + 3 * sigma:+.3f}", sigma
+
+
+def samples(runs, bench, corner, names):
+    logs = sorted((runs / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+    if not logs:
+        raise RecordError(f"no {bench} samples at {corner} under {runs}")
+    return [read(log, names) for log in logs]
+
+
 def offset_rows(runs):
     rows = []
     for corner in CORNERS:
-        logs = sorted((runs / "spec" / "offset_chop").glob(f"{corner}_sample_*/run.log"))
-        if not logs:
-            raise RecordError(f"no offset_chop samples at {corner} under {runs}")
-        samples = [read(log, OFFSET_FIGURES) for log in logs]
-        row = [corner, str(len(samples))]
-        for name in ("base_offset_pct", "offset_pct", "unchopped_pct"):
-            values = np.array([sample[name] for sample in samples])
-            mean, sigma = values.mean(), values.std(ddof=1)
-            row.append(f"{mean - 3 * sigma:+.3f} / {mean + 3 * sigma:+.3f}")
-        base = np.array([sample["base_offset_pct"] for sample in samples])
-        chopped = np.array([sample["offset_pct"] for sample in samples])
-        row.append(f"{(chopped.std(ddof=1) / base.std(ddof=1)):.3f}")
-        rows.append(row)
+        found = samples(runs, "offset_chop", corner, OFFSET_FIGURES)
+        base, base_sigma = three_sigma([sample["base_offset_pct"] for sample in found])
+        chopped, chopped_sigma = three_sigma([sample["offset_pct"] for sample in found])
+        rows.append([corner, str(len(found)), base, chopped, f"{chopped_sigma / base_sigma:.3f}"])
+    return rows
+
+
+def parked_rows(runs):
+    rows = []
+    for corner in CORNERS:
+        found = samples(runs, "offset_parked", corner, PARKED_FIGURES)
+        rows.append([corner, str(len(found)), three_sigma([sample["chopped_pct"] for sample in found])[0],
+                     three_sigma([sample["unchopped_pct"] for sample in found])[0]])
     return rows
 
 
@@ -80,6 +94,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     offsets = offset_rows(args.runs / "offset")
+    parked = parked_rows(args.runs / "parked")
     conversions = conversion_rows(args.runs / "conversion")
 
     text = [
@@ -88,12 +103,18 @@ def main():
         "# CHOP mode at every corner",
         "",
         f"`make chop` at commit {commit}{' with uncommitted changes' if dirty else ''} ran the offset_chop "
-        "testbench with 30 mismatch samples a corner and the conversion_chop command at every corner, "
-        "on the extracted core and the other blocks from their schematics. The offsets are 3 sigma about "
-        "the mean, in % FS. The base offset is the same sample's offset with CHOP low, from the same run, "
-        "and the ratio is the sigma of the CHOP offset over that of the base offset.",
+        "testbench with 30 mismatch samples a corner, the offset_parked testbench with 8 and the "
+        "conversion_chop command at every corner, on the extracted core and the other blocks from their "
+        "schematics. The offsets are 3 sigma about the mean, in % FS. The base offset is the same "
+        "sample's offset with CHOP low, from the same run, and the ratio is the sigma of the CHOP offset "
+        "over that of the base offset.",
         "",
-        *table(["Corner", "Samples", "Base offset", "CHOP offset", "Left in place", "Sigma ratio"], offsets),
+        *table(["Corner", "Samples", "Base offset", "CHOP offset", "Sigma ratio"], offsets),
+        "",
+        "With the chopper parked straight and then crossed, half the difference of the two offsets is "
+        "the offset that the chopper moves and half the sum the offset of the devices it leaves in place.",
+        "",
+        *table(["Corner", "Samples", "Moved", "Left in place"], parked),
         "",
         "The conversion ran at -0.5, 0 and +0.5 FS with the chopper running. The full-scale change is the "
         "DAC1 full scale at DC with the chopper running against that with it straight, in the same run.",

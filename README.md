@@ -117,7 +117,7 @@ The wall time of each sign-off run in CI-d70f225 is given below, from `make time
 
 ## 2 Decimation filter
 
-The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Hogenauer filter, three integrators at the clock rate on DOUT taken as +1 or -1 and three combs at the output rate, with the ratio R = 64 x 2^k set by RATIO. Its 38-bit registers put every ratio's word on the same full scale of +-2^36, so all ones reads exactly +2^36. A restart (reset release, a change of RATIO, or code 7) clears the filter and keeps VALID low for the next three words. A word is strobed three CLK periods after its last bit, and the first valid word comes 4R + 3 periods after the first rising CLK edge with RST_N high. Its golden model is integer arithmetic in `seam/sinc3.py`. The ports are listed below.
+The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Hogenauer filter, three integrators at the clock rate on DOUT taken as +1 or -1 and three combs at the output rate, with the ratio R = 64 x 2^k set by RATIO. Its 38-bit registers put every ratio's word on the same full scale of +-2^36, so all ones reads exactly +2^36. A restart (reset release, a change of RATIO or CHOP, or code 7) clears the filter and keeps VALID low for the next three words. A word is strobed three CLK periods after its last bit, and the first valid word comes 4R + 3 periods after the first rising CLK edge with RST_N high. Its golden model is integer arithmetic in `seam/sinc3.py`. The ports are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -125,6 +125,7 @@ The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Ho
 | RST_N | input | active-low asynchronous reset |
 | DOUT | input | the modulator's bitstream, launched on the falling CLK edge |
 | RATIO[2:0] | input | from the CLK domain; codes 0 to 6 give R = 64 to 4096 (500 kHz to 7.8 kHz), code 7 holds the filter with VALID low |
+| CHOP | input | from the CLK domain; the modulator's mode, and any change restarts the filter |
 | DATA[37:0] | output | signed word, +-2^36 at full scale |
 | VALID | output | high for one CLK period with each settled word |
 | OVER | output | high with VALID when the word's magnitude passes 0.93 FS, the largest stable DC input of the worst corner in `doc/overload.md` |
