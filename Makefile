@@ -145,6 +145,16 @@ drift: setup $(MERGED)
 drift-chop: setup $(MERGED)
 	$(PYTHON) tools/drift.py --bench offset_chop --figure offset_pct --out doc/drift_offset_chop.md
 
+# reading noise, noise-free bits and step settling of the decimator's words,
+# from the model with each corner's block figures, into doc/readings.md
+READINGS_RUN ?= make readings at commit $(shell git rev-parse --short HEAD)
+.PHONY: readings
+readings: setup $(MERGED)
+	rm -rf build/readings
+	$(SIGNOFF) sim $(CONFIG) readings --corner $(MODEL_CORNERS) -j 2 --out build/readings/base
+	$(SIGNOFF) sim $(CONFIG) readings_chop --corner tt,ss_hot -j 2 --out build/readings/chop
+	$(PYTHON) tools/readings_record.py build/readings/base build/readings/chop --run "$(READINGS_RUN)"
+
 # wall time of every run of the last sign-off
 times:
 	$(PYTHON) tools/bench_times.py

@@ -612,3 +612,86 @@ sinc3 filter at R = 64, not an average.
      - +0.49876
      - +0.49854
      - +0.49832
+
+9 Chopped first integrator
+==========================
+
+With CHOP high the chopper exchanges the legs of integrator 1's sinks and
+of every source into Z1 on each falling CLK edge, so their mismatch and
+flicker noise reach Y1 with alternating sign and move to fs/2, where the
+sinc3 filter has a zero. The input, the DACs, the boosters, the cascodes
+and the Y1 capacitors see the same circuit in both states. The design and
+its budget are described in SEAM chopped first integrator, and every row of
+the specification is met in the base mode (section 4).
+
+The CHOP rows of CI run at tt and ss_hot, as listed below, from run
+CHOPRUN (extracted core, the other blocks as schematics).
+
+CHOPTABLE
+
+The offset left in CHOP mode is about half of the base mode's, against
+the goal of a tenth, because the chopper switches leave a charge each chop
+cycle that their mismatch sets (design note on the CHOP mode offset
+residual, with its three attempts). The DAC1 full scale moves by CHOPFS%
+when the chopper runs, against the goal of 0.5%, so a system calibration
+must be taken in the mode that is used. The full sweep at every corner is
+``make chop``, recorded in CHOP mode at every corner.
+
+The offset drift from -40 C to 105 C at tt and 1.2 V, with the same 30
+mismatch samples at each temperature, is listed below (schematic with the
+extracted core, ``make drift`` and ``make drift-chop``).
+
+DRIFTTABLE
+
+The reading noise at each output rate, from the model with the flicker
+fits of each part and 1% width jitter through the golden sinc3 filter, is
+listed below at tt (model, run h2-7b09c05 of Readings of the SEAM model).
+The sigma is taken over 64 words at each of -0.5, 0 and +0.5 FS, and the
+record is 64 words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R
+     - Output rate (kHz)
+     - Record (bits)
+     - Base sigma (ppm FS)
+     - Base noise-free bits
+     - CHOP sigma (ppm FS)
+     - CHOP noise-free bits
+   * - 64
+     - 500
+     - 4096
+     - 155.1
+     - 10.93
+     - 143.6
+     - 11.04
+   * - 256
+     - 125
+     - 16384
+     - 86.7
+     - 11.77
+     - 69.2
+     - 12.10
+   * - 1024
+     - 31.25
+     - 65536
+     - 61.0
+     - 12.28
+     - 32.2
+     - 13.20
+   * - 4096
+     - 7.81
+     - 262144
+     - 55.2
+     - 12.42
+     - 13.6
+     - 14.44
+
+In the base mode the flicker noise of integrator 1's sources sets the floor
+below about 30 kHz of output rate, and in CHOP mode the floor keeps falling
+with the ratio. Every step from 0 to +0.5 FS settles within three words.
+The flicker fits of each part at every corner are printed by the model
+bench, as listed below (run FITRUN, schematic with the extracted core).
+
+FITTABLE

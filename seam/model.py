@@ -151,11 +151,30 @@ def loop_filter_bench(run=simulate):
             raise MeasurementError(f"{node.upper()} is not capacitive at the probe frequency")
     spectra = Path(os.environ["SIGNOFF_DIR"]) / SPECTRA
     spectra.unlink(missing_ok=True)
-    noise = run("loop_noise", deck("loop_noise.sp"))
+    noise = run("loop_noise", noise_deck(run))
     found["inband_noise_na"] = figure(noise, "inband_noise_na")
     found["rppd_noise_share_pct"] = rppd_share(noise_totals(noise)) * 100
     found.update(noise_fits(spectra, netlist_text()))
     return found
+
+
+def noise_deck(run=simulate):
+    """loop_noise.sp with a .nodeset of every node at the operating point that KLU finds.
+
+    Sparse, which .noise needs, lost the operating point at ss_cold once the
+    chopper was in the netlist, while KLU finds it at once, so the noise run
+    starts from KLU's solution.
+    """
+    body = deck("loop_noise.sp", {".option sparse": "* operating point on KLU"})
+    head = body[:body.index(".control")]
+    log = run("loop_noise_op", head + ".control\nop\nprint all\n.endc")
+    nodes = [(name, value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log)
+             if "#" not in name and name != "temp"]
+    if len(nodes) < 50:
+        raise MeasurementError(f"the KLU operating point of loop_noise printed {len(nodes)} nodes")
+    nodeset = "\n".join([".nodeset"] + [f"+ v({name})={value}" for name, value in nodes])
+    body = deck("loop_noise.sp")
+    return body.replace(".control", nodeset + "\n.control", 1)
 
 
 def comparator_bench(run=simulate):
