@@ -32,8 +32,10 @@ INPUTS      = (-0.5, 0.0, 0.5)
 READING_CODE = 0
 
 # This run is 350 clock periods of the whole circuit, so it trades the
-# short benches' reltol of 1e-4 for 1e-3 and a looser truncation error.
-OPTIONS = ".option reltol=1e-3 trtol=20 method=gear"
+# short benches' reltol of 1e-4 for 1e-3. With the chopper in the netlist a
+# truncation tolerance of 20 stopped the +0.5 FS run at tt with a timestep
+# too small, which the default of 7 with more iterations a step avoids.
+OPTIONS = ".option reltol=1e-3 trtol=7 itl4=50 method=gear"
 
 TOP = "xdut.xseam"
 

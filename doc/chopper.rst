@@ -106,7 +106,12 @@ periods gives the crossed state's offset. Half the sum of the straight and
 crossed offsets is the offset of the devices that the chopper leaves in
 place, and half the difference the offset it moves. A DC run with the flop
 steered by .nodeset was tried first, but at some samples the flop settled
-straight.
+straight. In the first runs a few samples also lost the transient's
+operating point when it was found again after the circuit was reparsed at
+the input trim. The trim is now altered rather than reparsed, CHOP rises
+only once the transient has started, and CLK starts high. In ``make chop``
+one sample of 120 (ss_cold, sample 10) still lost the first operating
+point of its DC sweep, and the record lists it.
 
 Both benches were checked on scratch copies at nominal tt, as listed below.
 

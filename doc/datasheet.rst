@@ -625,14 +625,51 @@ its budget are described in SEAM chopped first integrator, and every row of
 the specification is met in the base mode (section 4).
 
 The CHOP rows of CI run at tt and ss_hot, as listed below, from run
-CHOPRUN (extracted core, the other blocks as schematics).
+CI-b2a7611 (extracted core, the other blocks as schematics).
 
-CHOPTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - Status
+   * - CHOP offset, 3 sigma (% FS; 30 samples at tt, 8 at ss_hot)
+     - within +-8
+     - -1.005 / +1.032
+     - -0.860 / +0.629
+     - met
+   * - CHOP offset against a tenth of the base mode's (% FS)
+     - within +-0.204
+     - -1.005 / +1.032
+     -
+     - missed (stretch)
+   * - Offset left in place with the chopper parked, 3 sigma of 8 (% FS)
+     - within +-0.16
+     -
+     - -0.104 / +0.067
+     - met
+   * - Tracking error at -0.5, 0, +0.5 FS in CHOP mode (% FS)
+     - at most 2
+     - 0.256
+     - 0.342
+     - met
+   * - Model in CHOP mode against transistors (% FS)
+     - at most 2
+     - 0.171
+     - 0.122
+     - met
+   * - DAC1 full scale, chopper running against straight (%)
+     - within +-0.5
+     - +1.335
+     - +1.317
+     - missed (stretch)
 
 The offset left in CHOP mode is about half of the base mode's, against
 the goal of a tenth, because the chopper switches leave a charge each chop
 cycle that their mismatch sets (design note on the CHOP mode offset
-residual, with its three attempts). The DAC1 full scale moves by CHOPFS%
+residual, with its three attempts). The DAC1 full scale moves by 1.3%
 when the chopper runs, against the goal of 0.5%, so a system calibration
 must be taken in the mode that is used. The full sweep at every corner is
 ``make chop``, recorded in CHOP mode at every corner.
@@ -641,7 +678,32 @@ The offset drift from -40 C to 105 C at tt and 1.2 V, with the same 30
 mismatch samples at each temperature, is listed below (schematic with the
 extracted core, ``make drift`` and ``make drift-chop``).
 
-DRIFTTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Samples
+     - Offset at 27 C, 3 sigma (% FS)
+     - Drift, mean (ppm FS/C)
+     - Drift, sigma (ppm FS/C)
+     - Drift, 3 sigma (ppm FS/C)
+   * - Base (``make drift``, commit 7b09c05)
+     - 30
+     - -2.01 / +1.91
+     - -0.69
+     - 6.74
+     - -20.9 / +19.5
+   * - CHOP (``make drift-chop``, commit 23d4f0e)
+     - 28 of 30
+     - -1.01 / +1.06
+     - +0.31
+     - 5.95
+     - -17.5 / +18.2
+
+The drift in CHOP mode is hardly smaller than in the base mode, against the
+goal of a tenth, because it follows the charge that the chopper switches
+leave. Two CHOP samples lost an operating point at one temperature and are
+left out (Drift of offset_chop.offset_pct).
 
 The reading noise at each output rate, from the model with the flicker
 fits of each part and 1% width jitter through the golden sinc3 filter, is
@@ -692,6 +754,43 @@ In the base mode the flicker noise of integrator 1's sources sets the floor
 below about 30 kHz of output rate, and in CHOP mode the floor keeps falling
 with the ratio. Every step from 0 to +0.5 FS settles within three words.
 The flicker fits of each part at every corner are printed by the model
-bench, as listed below (run FITRUN, schematic with the extracted core).
+bench, as listed below (run CI-b2a7611, schematic with the extracted core).
 
-FITTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Chopped part, white level (pA/rtHz)
+     - 3.66
+     - 3.21
+     - 3.77
+     - 4.12
+   * - Chopped part, flicker corner (Hz)
+     - 6948
+     - 7910
+     - 6552
+     - 6248
+   * - Other sources, white level (pA/rtHz)
+     - 0.63
+     - 0.53
+     - 0.74
+     - 0.72
+   * - Other sources, flicker corner (Hz)
+     - 1435
+     - 1217
+     - 1687
+     - 1791
+   * - Chopped share of the in-band noise power (%)
+     - 92.3
+     - 92.9
+     - 89.4
+     - 93.1
+   * - In-band input noise, integral of the spectrum (nA rms)
+     - 2.04
+     - 1.80
+     - 2.13
+     - 2.28

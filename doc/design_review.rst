@@ -493,9 +493,16 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
      - Chopping the boosters would swap 5 to 9 pF of gate capacitance
        across X1 at every toggle.
      - high
-     - Open until the chopped first integrator is built. The plan keeps the
-       boosters out of the chopper.
-     - None yet.
+     - Closed at commit 7b09c05. The chopper moves only the X1 sinks, the
+       core's loads and the CMFB sources, with switches in series with
+       their drains, and the boosters stay out. The toggle falls on CLK
+       falling, where X1P - X1N holds 1.7 mV rms of the last pulse against
+       7.5 mV at the rising edge, and the budget of flipped capacitance
+       and switch drop is in SEAM chopped first integrator. The DAC charges
+       for the model are measured with the chopper running.
+     - Rows chop_conversion, chop_model_agreement and the stretch row
+       chop_full_scale (bench conversion_chop), the conversion's
+       stack_margin_mv in the base mode. In CI-b2a7611 the CHOP conversion tracked within 0.256% FS (tt) and 0.342% FS (ss_hot), the model agreed within 0.171% and 0.122% FS, DAC1's full scale moved by +1.335% and +1.317% (missed, pending), and the base mode's smallest stack margin at ss_hot fell from 20.3 mV to 15.8 mV (xcore.xmp1n, the load switch's drop).
    * - R23
      - Sinc3 of all ones at R = 4096 is +2^36, which a 37-bit word wraps,
        code 7 read literally needs 41 bits, and VALID restarted only on
@@ -515,8 +522,18 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
      - A .dc offset bench sees one parked chopper state, the DAC1 asymmetry
        averages to zero by construction, and .noise is one operating point.
      - high
-     - Open until the chopped first integrator is built.
-     - None yet.
+     - Closed at commit b2a7611. benches/offset_chop.sp takes the offset
+       from the Y1 drift over two whole chop cycles with the DACs parked
+       and the chopper running, and adds the offset that the unchopped
+       DAC1 asymmetry leaves. benches/offset_parked.sp parks the chopper
+       straight and crossed. The .noise spectra are split per device into
+       the chopped part and the rest and fitted from 1 Hz, the model chops
+       only the first, each flicker process starts at its stationary
+       variance, and every reading-noise figure gives its record length.
+     - Rows chop_offset, chop_offset_slow, the stretch row
+       chop_offset_goal, row chop_unchopped_slow with planted fault
+       load_chop_inverted, tests/test_model_noise.py, Readings of the SEAM
+       model and the drift records. In CI-b2a7611 the CHOP offset was -1.005 / +1.032% FS at tt (30 samples) and -0.860 / +0.629% FS at ss_hot (8), about half of the base mode's, against the goal of a tenth (missed, pending, three attempts in the design note on the CHOP mode offset residual), and the offset left in place was -0.104 / +0.067% FS. The model's noise test holds the fit within 0.52 dB at 2.5, 25 and 250 kHz.
    * - R25
      - A trim target of S at most 0.04 leaves 1.6 dB to 2.1 dB of loss.
      - medium
@@ -528,14 +545,9 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
        corners and an 8-code trim search would take CI to 45 to 65
        minutes.
      - medium
-     - Open until the CHOP and TRIM modes are built, whose rows will run
-       at tt and one slow corner in CI. The base mode stays whole in CI.
-       The decimator's bench and flow were added to it, and the DAC2
-       capacitor fault was moved from the model bench at four corners to
-       one dac2 run at tt (row dac2_coefficient_typical) to make room.
-     - The README's table of bench times. In CI-2a843a8 make test took
-       1885 s, 330 s of it the planted faults. With the DAC2 capacitor
-       fault aimed at row dac2_coefficient_typical, CI-d70f225 took 1677 s,
-       98 s of it the faults, with every row figure unchanged, but
-       CI-2b35db8 took 1935 s on the same benches, every bench 10% to 20%
-       slower. Pending row ci_time.
+     - The base mode stays whole in CI. The CHOP rows run at tt and ss_hot
+       (offset_chop with 30 and 8 samples, offset_parked with 8,
+       conversion_chop), and ``make chop``, ``make drift``, ``make
+       drift-chop`` and ``make readings`` hold the full sweeps with
+       committed records. The TRIM mode is not built.
+     - The README's table of bench times. CI-b2a7611 took 63 minutes with the CHOP rows, about 80 bench core-minutes of them, and two cores running make drift-chop for its first half hour. Pending row ci_time.

@@ -39,3 +39,17 @@ benches/loop_fixture.spice. At ss_cold the model bench then read 1.91 nA of
 input noise in band, and the transistor conversion decoded -0.49866,
 0.00000 and +0.49878 at -0.5, 0 and +0.5 FS (signoff sim runs on a
 scratch copy of these circuits).
+
+Recurrence with the chopper
+===========================
+
+With the chopper and its phase logic in the netlist (commit 7b09c05),
+Sparse lost the operating point of benches/loop_noise.sp at ss_cold in the
+same way, with every node NaN from the first iteration, so the model and
+conversion commands stopped there. Neither more iterations, other pivot
+tolerances, a supply sweep nor a .nodeset of the chopper's nodes helped,
+while KLU found the point at once. The loop filter's block figures now run
+an operating point on KLU first and give every node's voltage to the noise
+run as a .nodeset, from which Sparse converges without stepping. At
+ss_cold the model bench then read 1.912 nA in band, the value before the
+chopper (signoff sim on a scratch copy of commit b2a7611).

@@ -123,14 +123,22 @@ has fallen to 5% of its peak.
 
 The noise of a clocked circuit is estimated here from .noise, with the clock
 parked and the DACs in reset. The loop_noise testbench, which shares the
-circuit of loop_filter (benches/loop_fixture.spice) and runs on Sparse
-because KLU has no .noise, integrates the
-input-referred current from 1 kHz to 250 kHz, including the resistors that
-stand for the DAC loading (their 4kT f C is the DAC's kT/C noise). The model
-adds it as a seeded Gaussian input charge a period with the same in-band
-power. The testbench also prints the share of the input-referred noise
-power made by the rppd resistors, about 50% at every corner, and the MOS
-flicker noise of the integrator 1 loads makes most of the rest.
+circuit of loop_filter (benches/loop_fixture.spice), runs on Sparse because
+KLU has no .noise, and starts from the operating point that KLU finds,
+given as a .nodeset of every node, because Sparse lost it at ss_cold once
+the chopper was in the netlist. It writes every source's spectrum from 1 Hz
+to 400 kHz. Each source is referred to the input and assigned to the
+chopped part (integrator 1's sinks, loads and CMFB sources with their rppd,
+and the chopper) or to the rest, matched by connection, and each part is
+fitted as S_w (1 + f_c / f) from 1 Hz to 250 kHz. The model adds the summed
+white levels as a seeded charge a period. Each part's flicker noise is six
+first-order processes with poles from 1 Hz to 100 kHz, each started at its
+stationary variance, and tests/test_model_noise.py holds the model's
+spectrum within 1 dB of the fit at three frequencies a decade apart. In
+CHOP mode the chopped part alternates in sign each period. The testbench
+also prints ngspice's band total from 1 kHz, whose band stops at 224 kHz,
+and the share of the input-referred noise power made by the rppd
+resistors.
 
 4 Results
 =========

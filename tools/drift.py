@@ -63,6 +63,8 @@ def read_run(folder, figure):
                          f"not {CORNER} at {VDD} V")
 
     values = re.findall(rf"(?m)^{re.escape(figure)} = (\S+)$", log.read_text())
+    if not values:
+        return temp, seeds[0], None
     if len(values) != 1:
         raise DriftError(f"{log} prints {figure} {len(values)} times, not once")
     try:
@@ -75,7 +77,7 @@ def read_run(folder, figure):
 
 
 def read_runs(runs, bench, figure, samples):
-    """Figure of every sample at every temperature, with the seed of each sample."""
+    """Seeds, figures at every temperature and the samples left out, of which some run printed no figure."""
     folders = sorted((runs / "spec" / bench).glob("*_sample_*"))
     found = {}
     for folder in folders:
@@ -99,8 +101,12 @@ def read_runs(runs, bench, figure, samples):
         seeds.append(drawn.pop())
     if len(set(seeds)) != samples:
         raise DriftError("two samples share a seed")
-    values = np.array([[found[sample, temp][1] for temp in TEMPS] for sample in range(1, samples + 1)])
-    return seeds, values
+    failed = [sample for sample in range(1, samples + 1) if any(found[sample, temp][1] is None for temp in TEMPS)]
+    kept = [sample for sample in range(1, samples + 1) if sample not in failed]
+    if len(kept) < 2:
+        raise DriftError(f"only {len(kept)} samples printed {figure} at every temperature")
+    values = np.array([[found[sample, temp][1] for temp in TEMPS] for sample in kept])
+    return [seeds[sample - 1] for sample in kept], values, kept, failed
 
 
 # ----------------------------------------------------------------------------
@@ -126,6 +132,8 @@ def netlist(config, runs, bench, figure):
         raise DriftError(f"no {table}")
     with open(table, newline="") as text:
         kinds = {row["netlist"] for row in csv.DictReader(text) if row["row"] in names}
+    if not kinds:
+        return None
     if len(kinds) != 1:
         raise DriftError(f"the rows of {bench}.{figure} ({', '.join(sorted(names)) or 'none'}) "
                          f"give netlists {sorted(kinds)} in {table}, not one")
@@ -145,7 +153,7 @@ def commit():
 # Record
 # ----------------------------------------------------------------------------
 
-def record(bench, figure, seeds, values, kind, revision):
+def record(bench, figure, seeds, values, kept, failed, kind, revision):
     low, high = TEMPS[0], TEMPS[-1]
     drift = (values[:, -1] - values[:, 0]) / (high - low) * PPM
     columns = [f"{temp:g} C (% FS)" for temp in TEMPS]
@@ -157,11 +165,17 @@ def record(bench, figure, seeds, values, kind, revision):
         f"# Drift of {bench}.{figure}",
         "",
         f"The {bench} testbench was run by `signoff sim` at commit {revision}, at the {CORNER} process and "
-        f"{VDD:g} V, with {samples} mismatch samples at each of {', '.join(f'{temp:g}' for temp in TEMPS[:-1])} "
+        f"{VDD:g} V, with {samples + len(failed)} mismatch samples at each of {', '.join(f'{temp:g}' for temp in TEMPS[:-1])} "
         f"and {high:g} C. Sample k has the same seed at every temperature, so it is the same mismatch draw. "
-        f"Signoff reports the runs on the {kind}. Each {figure} is read at its own temperature's full scale, "
+        + (f"Signoff reports the runs on the {kind}. " if kind else
+           "Signoff judged no row of this run, because some runs failed, and so labelled none; the runs simulate "
+           "the extracted core with the other blocks from their schematics. ")
+        + f"Each {figure} is read at its own temperature's full scale, "
         f"and the drift is ({figure} at {high:g} C - {figure} at {low:g} C) / {high - low:g} C in ppm of full "
-        f"scale per degree, 1% FS being {PPM:g} ppm.",
+        f"scale per degree, 1% FS being {PPM:g} ppm."
+        + (f" Sample{'s' if len(failed) > 1 else ''} {', '.join(map(str, failed))} printed no {figure} at some "
+           f"temperature, because a simulation failed, and {'are' if len(failed) > 1 else 'is'} left out."
+           if failed else ""),
         "",
         "## 1 Samples",
         "",
@@ -170,7 +184,7 @@ def record(bench, figure, seeds, values, kind, revision):
         "| Sample | Seed | " + " | ".join(columns) + " | Drift (ppm FS/C) |",
         "|---|---|" + "---|" * len(TEMPS) + "---|",
     ]
-    for sample, (seed, row, slope) in enumerate(zip(seeds, values, drift), start=1):
+    for sample, seed, row, slope in zip(kept, seeds, values, drift):
         lines.append(f"| {sample} | {seed} | " + " | ".join(f"{value:+.4f}" for value in row) + f" | {slope:+.2f} |")
 
     def statistics(data):
@@ -182,7 +196,8 @@ def record(bench, figure, seeds, values, kind, revision):
         "",
         "## 2 Statistics",
         "",
-        f"The mean and sample sigma of the {samples} samples are given below, with 3 sigma about the mean.",
+        f"The mean and sample sigma of the {samples} samples that ran at every temperature are given below, "
+        "with 3 sigma about the mean.",
         "",
         "| Statistic | " + " | ".join(columns) + " | Drift (ppm FS/C) |",
         "|---|" + "---|" * len(TEMPS) + "---|",
@@ -207,16 +222,18 @@ def main():
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, 2 or more")
     parser.add_argument("--runs", type=Path, help="folder for the runs (default build/drift/BENCH)")
     parser.add_argument("-j", "--cores", type=int, default=2, help="runs at once")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the runs folder")
     arguments = parser.parse_args()
     if arguments.samples < 2:
         raise DriftError("signoff draws mismatch for 2 samples or more")
     runs = (arguments.runs or ROOT / "build" / "drift" / arguments.bench).resolve()
     runs.parent.mkdir(parents=True, exist_ok=True)
 
-    simulate(arguments.config, arguments.bench, arguments.samples, runs, arguments.cores)
-    seeds, values = read_runs(runs, arguments.bench, arguments.figure, arguments.samples)
+    if not arguments.reuse:
+        simulate(arguments.config, arguments.bench, arguments.samples, runs, arguments.cores)
+    seeds, values, kept, failed = read_runs(runs, arguments.bench, arguments.figure, arguments.samples)
     kind = netlist(arguments.config, runs, arguments.bench, arguments.figure)
-    text, slopes = record(arguments.bench, arguments.figure, seeds, values, kind, commit())
+    text, slopes = record(arguments.bench, arguments.figure, seeds, values, kept, failed, kind, commit())
     arguments.out.write_text(text)
 
     print(f"drift_mean_ppm = {slopes['Mean']:.3f}")

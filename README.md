@@ -19,54 +19,54 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-2a843a8: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit 2a843a8, on 2026-12-23 (8 cores). Both configurations ended SIGNOFF PASS: every row of the specification is met at every corner, every project row is met, and all seven planted faults are caught. The stretch row jitter_loss is missed at every corner; signoff prints it and does not gate it, and it is listed in `signoff/pending`. A second clean-clone run, CI-d70f225, of the commit that aims the DAC2 capacitor fault at a row at tt alone, gave every row figure identical, met the new row dac2_coefficient_typical with 0.408, and ended SIGNOFF PASS for both configurations in 1677 s of `make test`.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-b2a7611: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit b2a7611, on 2026-12-23 (8 cores, two of them also running `make drift-chop` for the first 30 minutes), the first run with the chopped first integrator in the netlist. seam_core ended SIGNOFF PASS. seam ended SIGNOFF FAIL, because the base-mode conversion stopped at tt (+0.5 FS) and at ss_cold (-0.5 FS) with a timestep too small, so the rows that it feeds were not measured there. Their figures at the other corners are given, and the fix, a tighter truncation tolerance, is in the conversion command but has not yet been through a whole CI run (pending row ci_rerun). Every other row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner; all of these are listed in `signoff/pending`. The SNDR rows moved because the model's white noise now comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and because the flicker term was added, which costs about 0.2 dB of the eight-seed mean at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Offset, 3 sigma of 30 samples (% FS) | within +-8 | -2.04 / +2.02 | -1.77 / +1.78 | -1.60 / +1.58 | -2.39 / +2.34 | met |
+| Offset, 3 sigma of 30 samples (% FS) | within +-8 | -2.01 / +1.91 | -1.72 / +1.66 | -1.56 / +1.48 | -2.37 / +2.21 | met |
 | Offset, stretch (% FS) | within +-4 | as above | | | | met (stretch) |
-| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.126 / +0.160 | | | | met |
-| DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.055 | 0.089 | 0.091 | 0.037 | met |
-| DAC1 charge change per 1% width, core alone, extracted (%) | at most 0.15 | 0.051 | 0.093 | 0.091 | 0.027 | met |
-| DAC2 charge change per 1% width (%) | at most 0.15 | 0.029 | 0.104 | 0.088 | 0.004 | met |
-| Integrator 1 DC gain (dB) | at least 40 | 62.8 | 64.7 | 55.6 | 58.9 | met |
+| DAC1 mismatch, 3 sigma of 30 samples (%) | within +-0.2 | -0.117 / +0.128 | | | | met |
+| DAC1 charge change per 1% width, modulator (%) | at most 0.15 | 0.057 | 0.089 | 0.089 | 0.037 | met |
+| DAC1 charge change per 1% width, core alone, extracted (%) | at most 0.15 | 0.052 | 0.093 | 0.077 | 0.027 | met |
+| DAC2 charge change per 1% width (%) | at most 0.15 | 0.029 | 0.103 | 0.086 | 0.004 | met |
+| Integrator 1 DC gain (dB) | at least 40 | 62.6 | 64.6 | 55.2 | 58.8 | met |
 | Integrator 2 DC gain (dB) | at least 40 | 56.6 | 49.8 | 49.6 | 50.7 | met |
-| Peak SNDR at -6 dBFS, 1% width jitter, noise from .noise, smallest of 8 seeds (dB, model) | at least 56 | 63.5 | 63.8 | 61.8 | 62.4 | met |
-| SNDR loss from 0% to 3% width jitter, mean of 8 seeds (dB, model) | at most 1 | 2.59 | 6.04 | 4.44 | 1.14 | missed (stretch) |
+| Peak SNDR at -6 dBFS, 1% width jitter, noise from .noise, smallest of 8 seeds (dB, model) | at least 56 | 63.9 | 64.3 | 62.7 | 62.7 | met |
+| SNDR loss from 0% to 3% width jitter, mean of 8 seeds (dB, model) | at most 1 | 2.73 | 6.60 | 4.78 | 1.35 | missed (stretch) |
 | Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.975 | | | | met |
-| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.159 | 0.134 | 0.159 | 0.195 | met |
-| Model against transistors, decoded means (% FS) | at most 2 | 0.098 | 0.073 | 0.024 | 0.110 | met |
-| CMFB 1 phase margin (deg) | at least 45 | 64.0 | 70.0 | 70.7 | 60.5 | met |
-| CMFB 2 phase margin (deg) | at least 45 | 63.0 | 69.5 | 70.8 | 60.7 | met |
+| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | stopped | stopped | 0.147 | 0.183 | not measured at tt and ss_cold |
+| Model against transistors, decoded means (% FS) | at most 2 | stopped | stopped | 0.024 | 0.098 | not measured at tt and ss_cold |
+| CMFB 1 phase margin (deg) | at least 45 | 63.9 | 69.7 | 70.6 | 60.4 | met |
+| CMFB 2 phase margin (deg) | at least 45 | 63.0 | 69.5 | 70.8 | 60.8 | met |
 | Bias loop phase margin (deg) | at least 45 | 79.4 | 90.3 | 77.9 | 68.3 | met |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Start-up settling (us) | at most 10 | 0.64 | 3.25 | 2.42 | 0 | met |
+| Start-up settling (us) | at most 10 | 0.63 | 3.24 | 2.41 | 0 | met |
 
 The project adds rows of its own, which are not locked. The DAC2 coefficient holds the loop's second feedback within the range where the model's SNDR at tt stays within 1 dB of its value at the design 0.4 (about 0.25 to 0.55, `tools/dac2_coefficient.py`), and the decimator chain counts the decimation filter's words of each transistor bitstream that differ from its golden model's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| DAC2 charge over DAC1 charge, same run (extracted) | 0.3 to 0.5 | 0.408 | 0.403 | 0.412 | 0.411 | met |
-| Decimator words of the transistor bitstreams unlike the golden model's | 0 | 0 | 0 | 0 | 0 | met |
+| DAC2 charge over DAC1 charge, same run (extracted) | 0.3 to 0.5 | 0.408 | 0.403 | 0.412 | 0.410 | met |
+| Decimator words of the transistor bitstreams unlike the golden model's | 0 | stopped | stopped | 0 | 0 | not measured at tt and ss_cold |
 
 The logic's rows are judged once, in Icarus and in the kit's OpenROAD flow, as listed below. The logic bench runs once with every cell at the same delay and six times with each cell's delay drawn from a seeded range (design note on the logic bench delays).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Logic bench failures, reset test included | 0 | 0 | met |
-| Logic bench checks | at least 100 | 195406 | met |
-| Setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.039 | met |
-| Hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.006 | met |
+| Logic bench checks | at least 100 | 279987 | met |
+| Setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.033 | met |
+| Hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.004 | met |
 | Detailed-route violations | 0 | 0 | met |
 | Decimator bench failures, reset test included | 0 | 0 | met |
-| Decimator bench checks | at least 925000 | 928409 | met |
-| Decimator setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +9.01 | met |
-| Decimator hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.129 | met |
+| Decimator bench checks | at least 1072000 | 1076234 | met |
+| Decimator setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +9.39 | met |
+| Decimator hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | +0.125 | met |
 | Decimator detailed-route violations | 0 | 0 | met |
 
-The hold and setup slacks are the non-overlap of each pair of phase outputs against 0.3 ns and 1 ns, timed from the last pin that the off and on paths share. Their margins are small because that window is close to what static gates hold between the two Liberty corners (design note on the non-overlap timing). The flip-flops alone have 14.6 ns of setup and 15.8 ns of hold slack.
+The hold and setup slacks are the non-overlap of each pair of phase outputs against 0.3 ns and 1 ns, timed from the last pin that the off and on paths share. Their margins are small because that window is close to what static gates hold between the two Liberty corners (design note on the non-overlap timing). The flip-flops alone have 14.6 ns of setup and 0.160 ns of hold slack, the hold being the chopper phase flop's loop from Q_N to D.
 
-The same run printed the figures below for the design review. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
+Run CI-2a843a8, before the chopper, printed the figures below for the design review. In CI-b2a7611 the smallest V_ds - V_dsat at ss_hot fell from 20.3 mV to 15.8 mV (xcore.xmp1n), the drop of the load switch, and 30.7 mV at ff_hot (xcore.xmp1p); its conversion did not run through at tt and ss_cold, so the table is not repeated from it. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -92,28 +92,31 @@ The conversion command reads t_no from its own runs, with the real comparator an
 
 The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` at commit 9858466 ran the short testbenches at five corners between the locked ones, and every row was met there, with t_no of 0.342 ns to 0.856 ns and no runt or overlap at reset release (doc/crossings.md).
 
-The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 18 ports). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
+The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 20 ports, in CI-b2a7611). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-d70f225 is given below, from `make times` (each ngspice process runs on one core, the conversion command runs its three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The sign-off runs took 173.2 core-minutes in all, and `make test` 1677 s on 8 cores, under the 30 minutes that CI must stay under. In CI-2a843a8 it had taken 1885 s, 330 s of it the planted faults, because the DAC2 capacitor fault reran its row at four corners on two slots. With that fault aimed at dac2_coefficient_typical, one run at tt, as the row conversion_typical does for the conversion, the faults took 98 s. No solver setting or record length was loosened for time, so no check against a tight run was needed. The margin is not reliable: CI-2b35db8, a clean-clone run of the next commit with the same benches and identical figures, took 1935 s, with every bench 10% to 20% slower (238 against 204 core-minutes of CPU), so CI time stands in `signoff/pending`.
+The wall time of each sign-off run in CI-b2a7611 is given below, from `make times` (each ngspice process runs on one core, the conversion commands run their three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The runs took 393 bench core-minutes and `make test` 63 minutes, against the 30 minutes that CI must stay under, with two of the 8 cores also running `make drift-chop` for the first half hour. The CHOP rows added about 80 core-minutes. In CI-d70f225, before the chopper, the runs had taken 173 core-minutes and `make test` 1677 s. CI time stands in `signoff/pending`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 899 s | 840 s | 807 s | 803 s |
-| dac1 | 2384 s (30 runs) |  |  |  |
-| dac2 | 149 s | 128 s | 118 s | 221 s |
-| decimator | 18 s |  |  |  |
-| decimator_flow | 554 s |  |  |  |
-| flow | 63 s |  |  |  |
-| integrator | 2 s | 2 s | 2 s | 2 s |
-| logic | 1 s |  |  |  |
-| model | 312 s | 291 s | 274 s | 282 s |
-| offset | 278 s (30 runs) | 287 s (30 runs) | 282 s (30 runs) | 301 s (30 runs) |
-| power | 190 s |  |  |  |
-| pulse_width | 191 s | 156 s | 216 s | 218 s |
-| stability | 14 s | 16 s | 14 s | 14 s |
-| startup | 16 s | 16 s | 13 s | 13 s |
+| conversion | 1456 s | 1420 s | 1327 s | 1345 s |
+| conversion_chop | 773 s |  | 753 s |  |
+| dac1 | 4269 s (30 runs) |  |  |  |
+| dac2 | 283 s | 291 s | 233 s | 323 s |
+| decimator | 21 s |  |  |  |
+| decimator_flow | 711 s |  |  |  |
+| flow | 98 s |  |  |  |
+| integrator | 3 s | 5 s | 5 s | 4 s |
+| logic | 2 s |  |  |  |
+| model | 539 s | 553 s | 517 s | 524 s |
+| offset | 519 s (30 runs) | 541 s (30 runs) | 411 s (30 runs) | 516 s (30 runs) |
+| offset_chop | 3424 s (30 runs) |  | 480 s (8 runs) |  |
+| offset_parked |  |  | 288 s (8 runs) |  |
+| power | 398 s |  |  |  |
+| pulse_width | 249 s | 319 s | 409 s | 402 s |
+| stability | 36 s | 30 s | 19 s | 19 s |
+| startup | 22 s | 25 s | 19 s | 22 s |
 
 ## 2 Decimation filter
 
@@ -132,7 +135,24 @@ The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Ho
 
 Routed by the kit's OpenROAD flow at 32 MHz in CI-2a843a8, it takes 41,406 um2 of cells with +9.01 ns of setup and +0.129 ns of hold slack, and the flow estimates 0.96 mW at the fast corner with its default activity, most of it the clock of 287 flip-flops (flow estimate). The datasheet (doc/datasheet.rst, section 8) gives the modes and the readings.
 
-## 3 Use
+## 3 Chopped first integrator
+
+With CHOP high, `circuits/chopper.spice` exchanges the legs of integrator 1's X1 sinks and of every source into Z1 (the core's loads and the CMFB sources) on each falling CLK edge, half a period after the last DAC pulse, so their mismatch and flicker noise move to fs/2, where the sinc3 filter has a zero. The boosters, the input and DAC paths and the Y1 capacitors are the same in both states, and CHOP low clears the phase and holds both choppers straight, which is the base mode in which every row of section 1 is met. The phase logic derives the chop phase from CLK, and the decimator restarts its VALID on any change of CHOP. The design, its budget and its testbenches are in `doc/chopper.rst`.
+
+The CHOP rows are the project's own. They run at tt and ss_hot in CI, with the results below from run CI-b2a7611, and every corner in `make chop` (`doc/chop.md`).
+
+| Row | Limit | tt | ss_hot | Status |
+|---|---|---|---|---|
+| CHOP offset, 3 sigma (% FS; 30 samples at tt, 8 at ss_hot) | within +-8 | -1.005 / +1.032 | -0.860 / +0.629 | met |
+| CHOP offset against a tenth of the base mode's (% FS) | within +-0.204 | -1.005 / +1.032 | | missed (stretch) |
+| Offset left in place with the chopper parked, 3 sigma of 8 (% FS) | within +-0.16 | | -0.104 / +0.067 | met |
+| Tracking error at -0.5, 0, +0.5 FS in CHOP mode (% FS) | at most 2 | 0.256 | 0.342 | met |
+| Model in CHOP mode against transistors (% FS) | at most 2 | 0.171 | 0.122 | met |
+| DAC1 full scale, chopper running against straight (%) | within +-0.5 | +1.335 | +1.317 | missed (stretch) |
+
+The offset that the chopper leaves is about half of the base mode's, against the goal of a tenth, because the chopper switches leave a charge each chop cycle that their mismatch sets; three attempts are recorded in the design note on the CHOP mode offset residual, and the stretch row stands in `signoff/pending`. DAC1's full scale moves by about 1.3% when the chopper runs, against the goal of 0.5%, so a system calibration must be taken in the mode that is used. The offset drift from -40 C to 105 C (`make drift`, `make drift-chop`) and the reading noise at every output rate in both modes (`make readings`, model) are in `doc/drift_offset.md`, `doc/drift_offset_chop.md` and `doc/readings.md`, and summarised in the datasheet (section 9).
+
+## 4 Use
 
 `make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner. As each run ends it prints the input's sinc2-decoded mean and the decimation filter's reading (its last valid word at R = 64, from the RTL in Icarus), followed by the model's decoded values and their agreement with the transistors. It ends with exit status 0 in about 10 minutes on a free machine. `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
@@ -155,17 +175,21 @@ Other targets, which CI does not run:
 | `make overload` | runs the model bench at the four corners, then the model from 0.8 FS to 1.2 FS, into `doc/overload.md` |
 | `make spectrum` | the same model bench runs, then long spectra, SNDR against level and jitter and the DC transfer as CSV in `build/model/spectrum` |
 | `make datasheet` | the datasheet's plots in `doc/`, from `make spectrum` and the last sign-off (`tools/datasheet_plots.py`) |
+| `make chop` | runs offset_chop with 30 samples, offset_parked with 8 and conversion_chop at every corner, into `doc/chop.md` |
+| `make drift` | runs the offset testbench at tt and 1.2 V at -40, 27 and 105 C with the same 30 samples, into `doc/drift_offset.md` |
+| `make drift-chop` | the same with offset_chop, into `doc/drift_offset_chop.md` |
+| `make readings` | runs the readings command (block testbenches, then the model through the golden sinc3 filter at every ratio) at every corner and in CHOP mode at tt and ss_hot, into `doc/readings.md` |
 
 The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) checks that the tools are installed and runs `make test`.
 
-## 4 Repository
+## 5 Repository
 
 The project is laid out as follows.
 
 | Path | Content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and `seam.spice`, which wires them |
-| benches/ | ngspice testbenches and the command testbenches `conversion.py`, `model.py`, `logic.py` and `decimator.py` |
+| benches/ | ngspice testbenches and the command testbenches `conversion.py`, `model.py`, `readings.py`, `logic.py` and `decimator.py` |
 | seam/ | Python measurement code: readers, sinc2 decode, charge, spectrum, model parameters, the golden sinc3 model and the Icarus runs |
 | model/ | the real-number SystemVerilog model and its Icarus testbench, with the overload and spectrum scripts |
 | rtl/, tb/ | the phase gates as a netlist of kit cells and the decimation filter, with their Icarus testbenches and reset tests |
