@@ -38,9 +38,10 @@ Timestep too small with the chopper
 
 In run CI-b2a7611, the first with the chopper in the netlist, the base-mode
 conversion at tt stopped at +0.5 FS with "Timestep too small" at 9.03 us,
-0.36 ns after a rising CLK edge, with trouble at VREFP. The run's deck,
-rerun alone, failed at the same instant with 50 iterations a timestep, and
-ran through with the default truncation tolerance of 7 in place of 20, at
-about 1.7 times the timepoints. The conversion command now uses trtol=7
-and itl4=50. This was checked on that one deck only; the whole sign-off was
-not rerun with it.
+0.36 ns after a rising CLK edge, with trouble at VREFP, and at ss_cold at
+-0.5 FS at 7.03 us in the same way. The tt deck, rerun alone, failed at the
+same instant with 50 iterations a timestep, and ran through with the
+default truncation tolerance of 7 in place of 20, at about 1.7 times the
+timepoints. The conversion command now uses trtol=7 and itl4=50, with which
+both decks ran through when rerun alone. The whole sign-off has not been
+rerun with it.
