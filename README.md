@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-b2a7611: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit b2a7611, on 2026-12-23 (8 cores, two of them also running `make drift-chop` for the first 30 minutes), the first run with the chopped first integrator in the netlist. seam_core ended SIGNOFF PASS. seam ended SIGNOFF FAIL, because the base-mode conversion stopped at tt (+0.5 FS) and at ss_cold (-0.5 FS) with a timestep too small, so the rows that it feeds were not measured there. Their figures at the other corners are given, and the fix, a tighter truncation tolerance, is in the conversion command; both failing decks ran through with it when rerun alone, but it has not yet been through a whole CI run (pending row ci_rerun). Every other row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner; all of these are listed in `signoff/pending`. The SNDR rows moved because the model's white noise now comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and because the flicker term was added, which costs about 0.2 dB of the eight-seed mean at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-b2a7611: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit b2a7611, on 2026-12-23 (8 cores, two of them also running `make drift-chop` for the first 30 minutes), the first run with the chopped first integrator in the netlist. seam_core ended SIGNOFF PASS. seam ended SIGNOFF FAIL, because the base-mode conversion stopped at tt (+0.5 FS) and at ss_cold (-0.5 FS) with a timestep too small, so the rows that it feeds were not measured there. Their figures at the other corners are given, and the fix, a tighter truncation tolerance, is in the conversion command; both failing decks ran through with it when rerun alone, and `signoff sim` of the conversion at tt and ss_cold on a clean clone of commit 37836f5 gave tracking errors of 0.147% and 0.159% FS and model agreement of 0.073% and 0.098% FS, but it has not yet been through a whole CI run (pending row ci_rerun). Every other row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner; all of these are listed in `signoff/pending`. The SNDR rows moved because the model's white noise now comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and because the flicker term was added, which costs about 0.2 dB of the eight-seed mean at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
