@@ -78,7 +78,9 @@ The ports of the subcircuit seam (circuits/seam.spice) are listed below.
      - 32 MHz clock, 50% duty; DAC precharge while high, feedback while low
    * - RST_N
      - input
-     - active-low reset; release is taken on the next rising CLK
+     - active-low reset; release is taken on the next rising CLK. The DACs
+       are parked while RST_N is low, so an input present during reset
+       saturates both integrators (section 5).
    * - DOUT
      - output
      - bitstream, valid from each falling CLK edge to the next
@@ -375,6 +377,16 @@ At ff_hot the stable range ends at 9.6 uA, below the 10 uA peak that the
 transducers can deliver. Inputs above it must be limited before the
 modulator or recovered from as above.
 
+An input present during reset saturates both integrators, because the DACs
+are parked and feed back nothing. After release the loop removes that
+charge at only 1 - u of a full-scale charge a period, where u is the input
+over full scale, so DOUT stays at all ones (or all zeros) until the
+integrators recover, which takes longer as the input nears full scale. The
+recovery times above start from an overload with the loop running and do
+not apply to reset. With an input near full scale held through reset, the
+first valid words at R = 64 read high, the first up to full scale. No run
+of the project measures the recovery from reset.
+
 6 Limits of the estimates
 =========================
 
@@ -495,7 +507,10 @@ RATIO or CHOP and while code 7 is selected. The first three words after a restar
 have VALID low, so no word is marked valid before the filter has settled.
 A word is strobed three CLK periods after the edge that sampled its last
 bit, and the first valid word comes 4R + 3 periods after the first rising
-CLK edge with RST_N high. The modes are listed below.
+CLK edge with RST_N high. VALID does not wait for the modulator to recover
+from reset, so with an input near full scale present during reset the first
+valid words read high, up to full scale (section 5). Apply the input after
+reset release, or discard those words. The modes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +518,7 @@ CLK edge with RST_N high. The modes are listed below.
    * - RATIO
      - R
      - Output rate (kHz)
-     - First valid word after reset (us)
+     - First valid word after reset, input applied at release (us)
    * - 0
      - 64
      - 500

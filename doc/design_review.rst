@@ -551,3 +551,24 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
        drift-chop`` and ``make readings`` hold the full sweeps with
        committed records. The TRIM mode is not built.
      - The README's table of bench times. CI-b2a7611 took 63 minutes with the CHOP rows, about 80 bench core-minutes of them, and two cores running make drift-chop for its first half hour. Pending row ci_time.
+
+7 Later findings
+================
+
+A finding filed against the landed documents is kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - An input near full scale held through reset makes the first valid
+       words read up to full scale, because both integrators saturate.
+     - medium
+     - Datasheet sections 2, 5 and 8 and the README state it.
+     - None. No run measures recovery from reset.

@@ -120,7 +120,7 @@ The wall time of each sign-off run in CI-b2a7611 is given below, from `make time
 
 ## 2 Decimation filter
 
-The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Hogenauer filter, three integrators at the clock rate on DOUT taken as +1 or -1 and three combs at the output rate, with the ratio R = 64 x 2^k set by RATIO. Its 38-bit registers put every ratio's word on the same full scale of +-2^36, so all ones reads exactly +2^36. A restart (reset release, a change of RATIO or CHOP, or code 7) clears the filter and keeps VALID low for the next three words. A word is strobed three CLK periods after its last bit, and the first valid word comes 4R + 3 periods after the first rising CLK edge with RST_N high. Its golden model is integer arithmetic in `seam/sinc3.py`. The ports are listed below.
+The decimation filter `rtl/decimator.sv` turns DOUT into words. It is a sinc3 Hogenauer filter, three integrators at the clock rate on DOUT taken as +1 or -1 and three combs at the output rate, with the ratio R = 64 x 2^k set by RATIO. Its 38-bit registers put every ratio's word on the same full scale of +-2^36, so all ones reads exactly +2^36. A restart (reset release, a change of RATIO or CHOP, or code 7) clears the filter and keeps VALID low for the next three words. A word is strobed three CLK periods after its last bit, and the first valid word comes 4R + 3 periods after the first rising CLK edge with RST_N high. VALID does not wait for the modulator to recover from reset, so with an input near full scale present during reset the first valid words read high, up to full scale (datasheet section 5). Apply the input after reset release, or discard those words. Its golden model is integer arithmetic in `seam/sinc3.py`. The ports are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
