@@ -43,13 +43,12 @@ conversion at tt stopped at +0.5 FS with "Timestep too small" at 9.03 us,
 same instant with 50 iterations a timestep, and ran through with the
 default truncation tolerance of 7 in place of 20, at about 1.7 times the
 timepoints. The conversion command now uses trtol=7 and itl4=50, with which
-both decks ran through when rerun alone. The whole sign-off has not been
-rerun with it.
+both decks ran through when rerun alone.
 
 Time-out in the whole sign-off
 ==============================
 
-In run CI-38e7c57, the first whole sign-off with that setting, the
+In run CI-38e7c57, a whole sign-off with that setting, the
 conversion command had not finished after signoff's default 30 minutes at
 any corner, so rows conversion_typical, conversion, model_agreement and
 decimator_chain gave no value. The four corners ran side by side, each with
@@ -57,4 +56,6 @@ five ngspice processes, beside the other testbenches on 8 cores. At tt the
 full-scale run took 9 minutes and the three inputs were stopped after 21
 minutes. The CHOP conversion at tt, which started later on a lighter load,
 took 15 minutes in all. Both conversion testbenches now have 90 minutes,
-and the work of a run is still set by its 350 periods.
+and the work of a run is still set by its 350 periods. In run CI-e33c476
+the base conversion ran through at every corner in 1716 s to 1815 s and
+met its rows.

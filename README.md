@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-b2a7611: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit b2a7611, on 2026-12-23 (8 cores, two of them also running `make drift-chop` for the first 30 minutes), the first run with the chopped first integrator in the netlist. seam_core ended SIGNOFF PASS. seam ended SIGNOFF FAIL, because the base-mode conversion stopped at tt (+0.5 FS) and at ss_cold (-0.5 FS) with a timestep too small, so the rows that it feeds were not measured there. Their figures at the other corners are given, and the fix, a tighter truncation tolerance, is in the conversion command; both failing decks ran through with it when rerun alone, and `signoff sim` of the conversion at tt and ss_cold on a clean clone of commit 37836f5 gave tracking errors of 0.147% and 0.159% FS and model agreement of 0.073% and 0.098% FS, but it has not yet been through a whole CI run (pending row ci_rerun). Every other row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner; all of these are listed in `signoff/pending`. The SNDR rows moved because the model's white noise now comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and because the flicker term was added, which costs about 0.2 dB of the eight-seed mean at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-e33c476: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit e33c476, on 2026-12-24 (8 cores, nothing else running). seam_core and seam both ended SIGNOFF PASS. Every row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner. These misses are listed in `signoff/pending`. The run before it, of commit 38e7c57, ended SIGNOFF FAIL because the base-mode conversion outlasted signoff's default 30 minutes at every corner, and the conversion testbenches now have 90 minutes (design note on the conversion start). The model's white noise comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and its flicker term costs about 0.2 dB of the eight-seed mean SNDR at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure below is a transistor-level simulation in ngspice 45, except the SN
 | Peak SNDR at -6 dBFS, 1% width jitter, noise from .noise, smallest of 8 seeds (dB, model) | at least 56 | 63.9 | 64.3 | 62.7 | 62.7 | met |
 | SNDR loss from 0% to 3% width jitter, mean of 8 seeds (dB, model) | at most 1 | 2.73 | 6.60 | 4.78 | 1.35 | missed (stretch) |
 | Power at 1.2 V, 27 C (mW) | at most 1.5 | 0.975 | | | | met |
-| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | stopped | stopped | 0.147 | 0.183 | not measured at tt and ss_cold |
-| Model against transistors, decoded means (% FS) | at most 2 | stopped | stopped | 0.024 | 0.098 | not measured at tt and ss_cold |
+| Tracking error at -0.5, 0, +0.5 FS (% FS) | at most 2 | 0.147 | 0.159 | 0.171 | 0.195 | met |
+| Model against transistors, decoded means (% FS) | at most 2 | 0.073 | 0.098 | 0.012 | 0.098 | met |
 | CMFB 1 phase margin (deg) | at least 45 | 63.9 | 69.7 | 70.6 | 60.4 | met |
 | CMFB 2 phase margin (deg) | at least 45 | 63.0 | 69.5 | 70.8 | 60.8 | met |
 | Bias loop phase margin (deg) | at least 45 | 79.4 | 90.3 | 77.9 | 68.3 | met |
@@ -47,7 +47,7 @@ The project adds rows of its own, which are not locked. The DAC2 coefficient hol
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | DAC2 charge over DAC1 charge, same run (extracted) | 0.3 to 0.5 | 0.408 | 0.403 | 0.412 | 0.410 | met |
-| Decimator words of the transistor bitstreams unlike the golden model's | 0 | stopped | stopped | 0 | 0 | not measured at tt and ss_cold |
+| Decimator words of the transistor bitstreams unlike the golden model's | 0 | 0 | 0 | 0 | 0 | met |
 
 The logic's rows are judged once, in Icarus and in the kit's OpenROAD flow, as listed below. The logic bench runs once with every cell at the same delay and six times with each cell's delay drawn from a seeded range (design note on the logic bench delays).
 
@@ -66,57 +66,57 @@ The logic's rows are judged once, in Icarus and in the kit's OpenROAD flow, as l
 
 The hold and setup slacks are the non-overlap of each pair of phase outputs against 0.3 ns and 1 ns, timed from the last pin that the off and on paths share. Their margins are small because that window is close to what static gates hold between the two Liberty corners (design note on the non-overlap timing). The flip-flops alone have 14.6 ns of setup and 0.160 ns of hold slack, the hold being the chopper phase flop's loop from Q_N to D.
 
-Run CI-2a843a8, before the chopper, printed the figures below for the design review. In CI-b2a7611 the smallest V_ds - V_dsat at ss_hot fell from 20.3 mV to 15.8 mV (xcore.xmp1n), the drop of the load switch, and 30.7 mV at ff_hot (xcore.xmp1p); its conversion did not run through at tt and ss_cold, so the table is not repeated from it. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
+The conversion, model, dac1 and stability testbenches of CI-e33c476 printed the figures below for the design review. Against CI-2a843a8, before the chopper, the smallest V_ds - V_dsat at ss_hot fell from 20.3 mV to 15.8 mV, the drop of the load switch. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Full scale (uA) | 11.26 | 12.09 | 12.09 | 10.33 |
 | Ones density at +0.5 FS | 0.748 | 0.748 | 0.751 | 0.751 |
 | DOUT bits against DAC1 phase, errors | 0 | 0 | 0 | 0 |
-| Largest Y1 excursion a leg (mV) | 46.6 | 51.0 | 47.1 | 49.5 |
-| Model state extremes, Y1 / Y2 at -6 dBFS, largest of 8 seeds (mV), against the swing held | 46.3 / 47.8 of 204 / 189 | 45.0 / 47.3 of 138 / 173 | 47.9 / 42.7 of 172 / 162 | 48.1 / 55.4 of 257 / 198 |
-| Largest X1 excursion during a pulse (mV) | 12.0 | 10.0 | 11.4 | 14.3 |
-| Smallest V_ds - V_dsat in the integrator 1 stack and boosters (mV) | 52.2, xcore.xmp1p | 34.2, xint1.xmcn | 20.3, xcore.xmp1n | 33.0, xcore.xmp1p |
-| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 88.7 | 74.7 | 84.7 | 100.7 |
-| Booster phase margin, differential / common mode (deg) | 72.9 / 89.9 | 72.3 / 85.3 | 75.6 / 90.8 | 73.0 / 89.3 |
-| X1P - X1N at rest, mean / sigma of 30 samples (mV) | -0.013 / 0.181 | | | |
-| Charge after the same sign against after the other (%) | 1.03 (mean of 30 samples) | | | |
-| Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.92 (smallest of 30 samples) | | | |
-| Phase non-overlap t_no at the DAC switch gates (ns) | 0.523 to 0.585 | 0.829 to 0.939 | 0.841 to 0.939 | 0.378 to 0.415 |
+| Largest Y1 excursion a leg (mV) | 52.0 | 51.3 | 47.4 | 50.7 |
+| Model state extremes, Y1 / Y2 at -6 dBFS, largest of 8 seeds (mV), against the swing held | 46.3 / 47.7 of 205 / 189 | 45.0 / 47.0 of 139 / 173 | 48.0 / 42.8 of 170 / 162 | 47.2 / 53.9 of 258 / 198 |
+| Largest X1 excursion during a pulse (mV) | 11.8 | 9.9 | 11.3 | 14.1 |
+| Smallest V_ds - V_dsat in the integrator 1 stack and boosters (mV) | 49.2, xcore.xmp1p | 35.0, xint1.xmcn | 15.8, xcore.xmp1p | 30.7, xcore.xmp1p |
+| Smallest input cascode current in a DAC1 pulse at +0.5 FS (uA) | 86.0 | 74.6 | 84.6 | 100.8 |
+| Booster phase margin, differential / common mode (deg) | 72.8 / 89.8 | 72.2 / 85.1 | 75.5 / 90.7 | 73.0 / 89.2 |
+| X1P - X1N at rest, mean / sigma of 30 samples (mV) | +0.005 / 0.156 | | | |
+| Charge after the same sign against after the other (%) | 1.07 (mean of 30 samples) | | | |
+| Smallest rppd share of the DAC1 loop at 0.2, 0.5, 1.5 RC (%) | 89.96 (smallest of 30 samples) | | | |
+| Phase non-overlap t_no at the DAC switch gates (ns) | 0.513 to 0.568 | 0.819 to 0.921 | 0.814 to 0.907 | 0.368 to 0.406 |
 | Input noise in band, from .noise (nA rms) | 2.17 | 1.91 | 2.25 | 2.41 |
-| Width slope the model used, DAC1 (% a 1% width change) | 0.055 | 0.089 | 0.091 | 0.037 |
+| Width slope the model used, DAC1 (% a 1% width change) | 0.057 | 0.089 | 0.089 | 0.037 |
 | Comparator offset / resolution of its bisection, in the model (nA) | 0 / 0.39 | 0 / 0.39 | 0 / 0.39 | 0 / 0.39 |
-| Decimator reading at -0.5 / 0 / +0.5 FS, last valid word at R = 64 | -0.49851 / +0.00014 / +0.49845 | -0.49871 / -0.00018 / +0.49876 | -0.49854 / +0.00003 / +0.49854 | -0.49811 / 0.00000 / +0.49832 |
+| Decimator reading at -0.5 / 0 / +0.5 FS, last valid word at R = 64 | -0.49845 / 0.00000 / +0.49834 | -0.49870 / 0.00000 / +0.49862 | -0.49812 / 0.00000 / +0.49815 | -0.49818 / +0.00003 / +0.49825 |
 
 The conversion command reads t_no from its own runs, with the real comparator and DAC loads. No gate holds it, because signoff's goals bound only the rows' figures. The phase_timing testbench, which no row runs, also sweeps the release of reset around a clock edge. Run at commit 9858466 with `signoff sim` at the four locked corners, it gave t_no of 0.369 ns to 0.855 ns, no runt pulse and no overlap. The SNDR and the jitter loss are taken over eight noise and jitter seeds, because one seed moves the loss by up to 2 dB. The loss follows the square of the DAC1 width slope at every corner, and even at RC = T/10 exactly it would be 1.16 dB, so the 1 dB stretch is out of reach of the present DACs (design note on the jitter loss stretch).
 
 The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` at commit 9858466 ran the short testbenches at five corners between the locked ones, and every row was met there, with t_no of 0.342 ns to 0.856 ns and no runt or overlap at reset release (doc/crossings.md).
 
-The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 20 ports, in CI-b2a7611). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
+The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 20 ports, in CI-e33c476). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-b2a7611 is given below, from `make times` (each ngspice process runs on one core, the conversion commands run their three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The runs took 393 bench core-minutes and `make test` 63 minutes, against the 30 minutes that CI must stay under, with two of the 8 cores also running `make drift-chop` for the first half hour. The CHOP rows added about 80 core-minutes. In CI-d70f225, before the chopper, the runs had taken 173 core-minutes and `make test` 1677 s. CI time stands in `signoff/pending`.
+The wall time of each sign-off run in CI-e33c476 is given below, from `make times` (each ngspice process runs on one core, the conversion commands run their three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The runs took 433 bench core-minutes and `make test` 4226 s (70 minutes), against the 30 minutes that CI must stay under. The base-mode conversion, at its tighter truncation tolerance, took about 30 minutes at each corner, and the CHOP rows about 117 core-minutes. In CI-d70f225, before the chopper, the runs had taken 173 core-minutes and `make test` 1677 s. CI time stands in `signoff/pending`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 1456 s | 1420 s | 1327 s | 1345 s |
-| conversion_chop | 773 s |  | 753 s |  |
-| dac1 | 4269 s (30 runs) |  |  |  |
-| dac2 | 283 s | 291 s | 233 s | 323 s |
-| decimator | 21 s |  |  |  |
-| decimator_flow | 711 s |  |  |  |
-| flow | 98 s |  |  |  |
-| integrator | 3 s | 5 s | 5 s | 4 s |
+| conversion | 1815 s | 1774 s | 1716 s | 1716 s |
+| conversion_chop | 872 s |  | 867 s |  |
+| dac1 | 4003 s (30 runs) |  |  |  |
+| dac2 | 265 s | 242 s | 218 s | 305 s |
+| decimator | 29 s |  |  |  |
+| decimator_flow | 787 s |  |  |  |
+| flow | 86 s |  |  |  |
+| integrator | 3 s | 4 s | 3 s | 4 s |
 | logic | 2 s |  |  |  |
-| model | 539 s | 553 s | 517 s | 524 s |
-| offset | 519 s (30 runs) | 541 s (30 runs) | 411 s (30 runs) | 516 s (30 runs) |
-| offset_chop | 3424 s (30 runs) |  | 480 s (8 runs) |  |
-| offset_parked |  |  | 288 s (8 runs) |  |
-| power | 398 s |  |  |  |
-| pulse_width | 249 s | 319 s | 409 s | 402 s |
-| stability | 36 s | 30 s | 19 s | 19 s |
-| startup | 22 s | 25 s | 19 s | 22 s |
+| model | 513 s | 526 s | 497 s | 498 s |
+| offset | 551 s (30 runs) | 549 s (30 runs) | 472 s (30 runs) | 530 s (30 runs) |
+| offset_chop | 4478 s (30 runs) |  | 527 s (8 runs) |  |
+| offset_parked |  |  | 246 s (8 runs) |  |
+| power | 367 s |  |  |  |
+| pulse_width | 255 s | 293 s | 394 s | 389 s |
+| stability | 37 s | 36 s | 19 s | 21 s |
+| startup | 22 s | 25 s | 20 s | 20 s |
 
 ## 2 Decimation filter
 
@@ -139,15 +139,15 @@ Routed by the kit's OpenROAD flow at 32 MHz in CI-2a843a8, it takes 41,406 um2 o
 
 With CHOP high, `circuits/chopper.spice` exchanges the legs of integrator 1's X1 sinks and of every source into Z1 (the core's loads and the CMFB sources) on each falling CLK edge, half a period after the last DAC pulse, so their mismatch and flicker noise move to fs/2, where the sinc3 filter has a zero. The boosters, the input and DAC paths and the Y1 capacitors are the same in both states, and CHOP low clears the phase and holds both choppers straight, which is the base mode in which every row of section 1 is met. The phase logic derives the chop phase from CLK, and the decimator restarts its VALID on any change of CHOP. The design, its budget and its testbenches are in `doc/chopper.rst`.
 
-The CHOP rows are the project's own. They run at tt and ss_hot in CI, with the results below from run CI-b2a7611, and every corner in `make chop` (`doc/chop.md`).
+The CHOP rows are the project's own. They run at tt and ss_hot in CI, with the results below from run CI-e33c476, and every corner in `make chop` (`doc/chop.md`).
 
 | Row | Limit | tt | ss_hot | Status |
 |---|---|---|---|---|
 | CHOP offset, 3 sigma (% FS; 30 samples at tt, 8 at ss_hot) | within +-8 | -1.005 / +1.032 | -0.860 / +0.629 | met |
 | CHOP offset against a tenth of the base mode's (% FS) | within +-0.204 | -1.005 / +1.032 | | missed (stretch) |
 | Offset left in place with the chopper parked, 3 sigma of 8 (% FS) | within +-0.16 | | -0.104 / +0.067 | met |
-| Tracking error at -0.5, 0, +0.5 FS in CHOP mode (% FS) | at most 2 | 0.256 | 0.342 | met |
-| Model in CHOP mode against transistors (% FS) | at most 2 | 0.171 | 0.122 | met |
+| Tracking error at -0.5, 0, +0.5 FS in CHOP mode (% FS) | at most 2 | 0.244 | 0.366 | met |
+| Model in CHOP mode against transistors (% FS) | at most 2 | 0.159 | 0.110 | met |
 | DAC1 full scale, chopper running against straight (%) | within +-0.5 | +1.335 | +1.317 | missed (stretch) |
 
 The offset that the chopper leaves is about half of the base mode's, against the goal of a tenth, because the chopper switches leave a charge each chop cycle that their mismatch sets; three attempts are recorded in the design note on the CHOP mode offset residual, and the stretch row stands in `signoff/pending`. DAC1's full scale moves by about 1.3% when the chopper runs, against the goal of 0.5%, so a system calibration must be taken in the mode that is used. The offset drift from -40 C to 105 C (`make drift`, `make drift-chop`) and the reading noise at every output rate in both modes (`make readings`, model) are in `doc/drift_offset.md`, `doc/drift_offset_chop.md` and `doc/readings.md`, and summarised in the datasheet (section 9).
