@@ -154,7 +154,7 @@ The offset that the chopper leaves is about half of the base mode's, against the
 
 ## 4 Use
 
-`make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner. As each run ends it prints the input's sinc2-decoded mean and the decimation filter's reading (its last valid word at R = 64, from the RTL in Icarus), followed by the model's decoded values and their agreement with the transistors. It ends with exit status 0 in about 10 minutes on a free machine. `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
+`make` installs the Python packages of `requirements.txt` on first use, draws and extracts the core if it has not been built, then converts DC inputs of -0.5, 0 and +0.5 of full scale with the whole modulator at the typical corner. As each run ends it prints the input's sinc2-decoded mean and the decimation filter's reading (its last valid word at R = 64, from the RTL in Icarus), followed by the model's decoded values and their agreement with the transistors. It ends with exit status 0 in about 13 minutes on a free machine (805 s in a fresh clone of commit 7b316f9). `make test` runs the measurement tests, draws and extracts the core, and then signs off both configurations whole, `signoff/seam_core.toml` first. `make bench BENCH=dac1 CORNER=ss_hot` runs one testbench at one corner.
 
 Other targets, which CI does not run:
 
