@@ -550,7 +550,7 @@ come from run CI-2a843a8 (``bash .ci/run`` in a fresh clone of commit
        conversion_chop), and ``make chop``, ``make drift``, ``make
        drift-chop`` and ``make readings`` hold the full sweeps with
        committed records. The TRIM mode is not built.
-     - The README's table of bench times. CI-b2a7611 took 63 minutes with the CHOP rows, about 80 bench core-minutes of them, and two cores running make drift-chop for its first half hour. CI-e33c476 took 70 minutes with nothing else running, the base-mode conversion about 30 minutes a corner. Pending row ci_time.
+     - The README's table of bench times. CI-b2a7611 took 63 minutes with the CHOP rows, about 80 bench core-minutes of them, and two cores running make drift-chop for its first half hour. CI-e33c476 and CI-c68071b took 70 and 73 minutes with nothing else running, the base-mode conversion about 30 minutes a corner. Pending row ci_time.
 
 7 Later findings
 ================

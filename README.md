@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-e33c476: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit e33c476, on 2026-12-24 (8 cores, nothing else running). seam_core and seam both ended SIGNOFF PASS. Every row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner. These misses are listed in `signoff/pending`. The run before it, of commit 38e7c57, ended SIGNOFF FAIL because the base-mode conversion outlasted signoff's default 30 minutes at every corner, and the conversion testbenches now have 90 minutes (design note on the conversion start). The model's white noise comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and its flicker term costs about 0.2 dB of the eight-seed mean SNDR at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-c68071b: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit c68071b, on 2026-12-24 (8 cores, nothing else running). seam_core and seam both ended SIGNOFF PASS, and run CI-e33c476 gave the same figures in every row. Every row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner. These misses are listed in `signoff/pending`, which CI prints at its end. The run before it, of commit 38e7c57, ended SIGNOFF FAIL because the base-mode conversion outlasted signoff's default 30 minutes at every corner, and the conversion testbenches now have 90 minutes (design note on the conversion start). The model's white noise comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and its flicker term costs about 0.2 dB of the eight-seed mean SNDR at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The logic's rows are judged once, in Icarus and in the kit's OpenROAD flow, as l
 
 The hold and setup slacks are the non-overlap of each pair of phase outputs against 0.3 ns and 1 ns, timed from the last pin that the off and on paths share. Their margins are small because that window is close to what static gates hold between the two Liberty corners (design note on the non-overlap timing). The flip-flops alone have 14.6 ns of setup and 0.160 ns of hold slack, the hold being the chopper phase flop's loop from Q_N to D.
 
-The conversion, model, dac1 and stability testbenches of CI-e33c476 printed the figures below for the design review. Against CI-2a843a8, before the chopper, the smallest V_ds - V_dsat at ss_hot fell from 20.3 mV to 15.8 mV, the drop of the load switch. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
+The conversion, model, dac1 and stability testbenches of CI-c68071b printed the figures below for the design review. Against CI-2a843a8, before the chopper, the smallest V_ds - V_dsat at ss_hot fell from 20.3 mV to 15.8 mV, the drop of the load switch. Full scale is the DAC1 charge a period at DC over T, from runs at ones densities of 3/4 and 1/4, because a pulse's charge depends on the decisions before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -92,31 +92,31 @@ The conversion command reads t_no from its own runs, with the real comparator an
 
 The 300-sample mismatch runs of `make mismatch300` are recorded in doc/design_review.rst (section 4): DAC1 mismatch -0.148% to +0.150% at 3 sigma and offset -2.18% to +2.21% FS at tt, on the phase gates before commit fea3d2d. `make crossings` at commit 9858466 ran the short testbenches at five corners between the locked ones, and every row was met there, with t_no of 0.342 ns to 0.856 ns and no runt or overlap at reset release (doc/crossings.md).
 
-The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 20 ports, in CI-e33c476). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
+The drawn core measures 148.6 um by 346.1 um (51,429 um2), passes the kit's DRC deck and matches its schematic in LVS (30 devices, 20 ports, in CI-c68071b). Its picture, `doc/seam_core.png`, is written by `layout/plot_core.py`.
 
 ![seam_core](doc/seam_core.png)
 
-The wall time of each sign-off run in CI-e33c476 is given below, from `make times` (each ngspice process runs on one core, the conversion commands run their three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The runs took 433 bench core-minutes and `make test` 4226 s (70 minutes), against the 30 minutes that CI must stay under. The base-mode conversion, at its tighter truncation tolerance, took about 30 minutes at each corner, and the CHOP rows about 117 core-minutes. In CI-d70f225, before the chopper, the runs had taken 173 core-minutes and `make test` 1677 s. CI time stands in `signoff/pending`.
+The wall time of each sign-off run in CI-c68071b is given below, from `make times` (each ngspice process runs on one core, the conversion commands run their three inputs side by side, the model and conversion commands run their parameter testbenches on three threads, and the decimator flow runs OpenROAD on two). The runs took 460 bench core-minutes and `make test` 4387 s (73 minutes), against the 30 minutes that CI must stay under. The base-mode conversion, at its tighter truncation tolerance, took 30 to 32 minutes at each corner, and the CHOP rows about 120 core-minutes. CI-e33c476 took 4226 s. In CI-d70f225, before the chopper, the runs had taken 173 core-minutes and `make test` 1677 s. CI time stands in `signoff/pending`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion | 1815 s | 1774 s | 1716 s | 1716 s |
-| conversion_chop | 872 s |  | 867 s |  |
-| dac1 | 4003 s (30 runs) |  |  |  |
-| dac2 | 265 s | 242 s | 218 s | 305 s |
-| decimator | 29 s |  |  |  |
-| decimator_flow | 787 s |  |  |  |
-| flow | 86 s |  |  |  |
-| integrator | 3 s | 4 s | 3 s | 4 s |
+| conversion | 1907 s | 1883 s | 1837 s | 1796 s |
+| conversion_chop | 882 s |  | 892 s |  |
+| dac1 | 4583 s (30 runs) |  |  |  |
+| dac2 | 256 s | 222 s | 256 s | 348 s |
+| decimator | 39 s |  |  |  |
+| decimator_flow | 843 s |  |  |  |
+| flow | 92 s |  |  |  |
+| integrator | 3 s | 5 s | 3 s | 3 s |
 | logic | 2 s |  |  |  |
-| model | 513 s | 526 s | 497 s | 498 s |
-| offset | 551 s (30 runs) | 549 s (30 runs) | 472 s (30 runs) | 530 s (30 runs) |
-| offset_chop | 4478 s (30 runs) |  | 527 s (8 runs) |  |
-| offset_parked |  |  | 246 s (8 runs) |  |
-| power | 367 s |  |  |  |
-| pulse_width | 255 s | 293 s | 394 s | 389 s |
-| stability | 37 s | 36 s | 19 s | 21 s |
-| startup | 22 s | 25 s | 20 s | 20 s |
+| model | 542 s | 567 s | 536 s | 531 s |
+| offset | 584 s (30 runs) | 507 s (30 runs) | 446 s (30 runs) | 508 s (30 runs) |
+| offset_chop | 4651 s (30 runs) |  | 544 s (8 runs) |  |
+| offset_parked |  |  | 236 s (8 runs) |  |
+| power | 404 s |  |  |  |
+| pulse_width | 279 s | 347 s | 424 s | 422 s |
+| stability | 36 s | 36 s | 21 s | 21 s |
+| startup | 29 s | 29 s | 24 s | 21 s |
 
 ## 2 Decimation filter
 
@@ -139,7 +139,7 @@ Routed by the kit's OpenROAD flow at 32 MHz in CI-2a843a8, it takes 41,406 um2 o
 
 With CHOP high, `circuits/chopper.spice` exchanges the legs of integrator 1's X1 sinks and of every source into Z1 (the core's loads and the CMFB sources) on each falling CLK edge, half a period after the last DAC pulse, so their mismatch and flicker noise move to fs/2, where the sinc3 filter has a zero. The boosters, the input and DAC paths and the Y1 capacitors are the same in both states, and CHOP low clears the phase and holds both choppers straight, which is the base mode in which every row of section 1 is met. The phase logic derives the chop phase from CLK, and the decimator restarts its VALID on any change of CHOP. The design, its budget and its testbenches are in `doc/chopper.rst`.
 
-The CHOP rows are the project's own. They run at tt and ss_hot in CI, with the results below from run CI-e33c476, and every corner in `make chop` (`doc/chop.md`).
+The CHOP rows are the project's own. They run at tt and ss_hot in CI, with the results below from run CI-c68071b, and every corner in `make chop` (`doc/chop.md`).
 
 | Row | Limit | tt | ss_hot | Status |
 |---|---|---|---|---|
