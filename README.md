@@ -19,7 +19,7 @@ The input nodes X1P and X1N are held by regulated cascodes whose boosters (1200 
 
 ## 1 Results
 
-Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-c68071b: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit c68071b, on 2026-12-24 (8 cores, nothing else running). seam_core and seam both ended SIGNOFF PASS, and run CI-e33c476 gave the same figures in every row. Every row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner. These misses are listed in `signoff/pending`, which CI prints at its end. The run before it, of commit 38e7c57, ended SIGNOFF FAIL because the base-mode conversion outlasted signoff's default 30 minutes at every corner, and the conversion testbenches now have 90 minutes (design note on the conversion start). The model's white noise comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and its flicker term costs about 0.2 dB of the eight-seed mean SNDR at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
+Every figure below is a transistor-level simulation in ngspice 45, except the SNDR rows, which come from the real-number model whose parameters the same run measured on the transistors at that corner. The modulator testbenches simulate the drawn core (both DACs and the integrator 1 sources) from its extraction, Magic's capacitance with parallel fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The figures come from run CI-c68071b: `bash .ci/run` with `CI=true` and an empty HOME in a fresh clone of commit c68071b, on 2026-12-24 (8 cores, nothing else running). seam_core and seam both ended SIGNOFF PASS, and run CI-e33c476 gave the same figures in every row. Every row of the specification is met at every corner, the CHOP rows of section 3 are met except the two stretch goals, and the stretch row jitter_loss is missed at every corner. These misses are listed in `signoff/pending`, which CI prints at its end. An earlier run, CI-38e7c57, ended SIGNOFF FAIL because the base-mode conversion outlasted signoff's default 30 minutes at every corner, and the conversion testbenches now have 90 minutes (design note on the conversion start). The model's white noise comes from the fitted spectra, which integrate the input density from 1 kHz to 250 kHz exactly, about 1.4 dB below ngspice's band total, and its flicker term costs about 0.2 dB of the eight-seed mean SNDR at tt (replays of the model bench's logs in a scratch folder). All eight planted faults were caught, among them the load chopper taking its phase inverted (row chop_unchopped_slow) and the decimator ignoring a change of CHOP.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
